@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile  build, benches and tests of the sram256 macro
+# ------------------------------------------------------------------------------
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS         := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON          ?= python3
+
+include mk/cosim.mk
+
+.PHONY: all setup build ic tables test signoff sim clean
+
+all: build signoff
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+build: cosim ic
+
+# array initial conditions, committed and rebuilt here to catch a stale copy
+ic:
+	$(PYTHON) benches/make_ic.py
+	git diff --exit-code -- benches/ic_zero.inc benches/leakage_ic.inc
+
+# sizing tables, committed; about a minute on two cores
+tables:
+	$(PYTHON) sizing/build_tables.py
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+test: lint-rtl ctrl-test
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+# one bench at the typical corner while designing, e.g. make sim BENCH=smoke
+sim: build
+	signoff sim signoff/sram256.toml $(BENCH) --corner $(or $(CORNER),tt)
+
+clean:
+	rm -rf build .pytest_cache
+
+# ------------------------------------------------------------------------------
+# Set-up on a fresh machine
+# ------------------------------------------------------------------------------
+# ngspice, Verilator, the kit and signoff come with the machine image
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for tool in ngspice verilator signoff git; do \
+	    command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }

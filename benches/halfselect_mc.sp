@@ -1,0 +1,169 @@
+halfselect_mc: one row written with all four write cycles, half-selected cells watched
+*------------------------------------------------------------------------------
+* halfselect_mc.sp  half-select disturb of one row with its periphery
+*------------------------------------------------------------------------------
+* The row holds 0101... (odd columns at 1). Word 1 (columns 1, 5, 9 and 13)
+* is written with 0 in clock cycles 0 to 3, with DONE held low so the VDD
+* pulse is given in every cycle after the first. The twelve half-selected
+* cells are rewritten with their own read-out each cycle and must keep it.
+
+.include ../cells/write_timer.spice
+.include ../cells/wwl_driver.spice
+.include ../cells/read_column.spice
+.include ../cells/write_column.spice
+.include ../cells/bitcell.spice
+.include ../cells/gates.spice
+
+VDD    vdd      0 {vdd}
+VWL    vwwl_low 0 {vwwl_low}
+VCLK   clk_source 0 PULSE(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
+RCLK   clk_source clk 200
+
+* controller side, settled 0.3 ns after each CLK rise
+VFIRST first_source 0 PWL(0 {vdd} 30.3n {vdd} 30.4n 0)
+RFIRST first_source first 1k
+RHIGH  vdd high 1k
+RLOW   0   low  1k
+
+* timer, row driver and read word line buffer
+XTIMER clk high high first low re pre_b wdrv wen hi vdd 0 write_timer
+XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
+* the decoder's last two stages for this row, as in the row decoder
+XRG    high re rwlb vdd 0 nand2
+XRD    rwlb rwl vdd 0 inv wn=0.6u wp=1.2u
+
+* the row
+XC0   wwl rwl wbl0 wblb0 rbl0 vdd 0 bitcell
+XC1   wwl rwl wbl1 wblb1 rbl1 vdd 0 bitcell
+XC2   wwl rwl wbl2 wblb2 rbl2 vdd 0 bitcell
+XC3   wwl rwl wbl3 wblb3 rbl3 vdd 0 bitcell
+XC4   wwl rwl wbl4 wblb4 rbl4 vdd 0 bitcell
+XC5   wwl rwl wbl5 wblb5 rbl5 vdd 0 bitcell
+XC6   wwl rwl wbl6 wblb6 rbl6 vdd 0 bitcell
+XC7   wwl rwl wbl7 wblb7 rbl7 vdd 0 bitcell
+XC8   wwl rwl wbl8 wblb8 rbl8 vdd 0 bitcell
+XC9   wwl rwl wbl9 wblb9 rbl9 vdd 0 bitcell
+XC10  wwl rwl wbl10 wblb10 rbl10 vdd 0 bitcell
+XC11  wwl rwl wbl11 wblb11 rbl11 vdd 0 bitcell
+XC12  wwl rwl wbl12 wblb12 rbl12 vdd 0 bitcell
+XC13  wwl rwl wbl13 wblb13 rbl13 vdd 0 bitcell
+XC14  wwl rwl wbl14 wblb14 rbl14 vdd 0 bitcell
+XC15  wwl rwl wbl15 wblb15 rbl15 vdd 0 bitcell
+
+* columns, word 1 selected, DIN = 0
+XRC0   rbl0 pre_b re rdata0 vdd 0 read_column
+XRC1   rbl1 pre_b re rdata1 vdd 0 read_column
+XRC2   rbl2 pre_b re rdata2 vdd 0 read_column
+XRC3   rbl3 pre_b re rdata3 vdd 0 read_column
+XRC4   rbl4 pre_b re rdata4 vdd 0 read_column
+XRC5   rbl5 pre_b re rdata5 vdd 0 read_column
+XRC6   rbl6 pre_b re rdata6 vdd 0 read_column
+XRC7   rbl7 pre_b re rdata7 vdd 0 read_column
+XRC8   rbl8 pre_b re rdata8 vdd 0 read_column
+XRC9   rbl9 pre_b re rdata9 vdd 0 read_column
+XRC10  rbl10 pre_b re rdata10 vdd 0 read_column
+XRC11  rbl11 pre_b re rdata11 vdd 0 read_column
+XRC12  rbl12 pre_b re rdata12 vdd 0 read_column
+XRC13  rbl13 pre_b re rdata13 vdd 0 read_column
+XRC14  rbl14 pre_b re rdata14 vdd 0 read_column
+XRC15  rbl15 pre_b re rdata15 vdd 0 read_column
+XWC0   rdata0 low low wdrv wbl0 wblb0 vdd 0 write_column
+XWC1   rdata1 low high wdrv wbl1 wblb1 vdd 0 write_column
+XWC2   rdata2 low low wdrv wbl2 wblb2 vdd 0 write_column
+XWC3   rdata3 low low wdrv wbl3 wblb3 vdd 0 write_column
+XWC4   rdata4 low low wdrv wbl4 wblb4 vdd 0 write_column
+XWC5   rdata5 low high wdrv wbl5 wblb5 vdd 0 write_column
+XWC6   rdata6 low low wdrv wbl6 wblb6 vdd 0 write_column
+XWC7   rdata7 low low wdrv wbl7 wblb7 vdd 0 write_column
+XWC8   rdata8 low low wdrv wbl8 wblb8 vdd 0 write_column
+XWC9   rdata9 low high wdrv wbl9 wblb9 vdd 0 write_column
+XWC10  rdata10 low low wdrv wbl10 wblb10 vdd 0 write_column
+XWC11  rdata11 low low wdrv wbl11 wblb11 vdd 0 write_column
+XWC12  rdata12 low low wdrv wbl12 wblb12 vdd 0 write_column
+XWC13  rdata13 low high wdrv wbl13 wblb13 vdd 0 write_column
+XWC14  rdata14 low low wdrv wbl14 wblb14 vdd 0 write_column
+XWC15  rdata15 low low wdrv wbl15 wblb15 vdd 0 write_column
+
+* the other 15 rows on each column, and the wire
+XLB0   wbl0 0 cparasitic c=13f
+XLC0   wblb0 0 cparasitic c=13f
+XLR0   rbl0 0 cparasitic c=13f
+XLB1   wbl1 0 cparasitic c=13f
+XLC1   wblb1 0 cparasitic c=13f
+XLR1   rbl1 0 cparasitic c=13f
+XLB2   wbl2 0 cparasitic c=13f
+XLC2   wblb2 0 cparasitic c=13f
+XLR2   rbl2 0 cparasitic c=13f
+XLB3   wbl3 0 cparasitic c=13f
+XLC3   wblb3 0 cparasitic c=13f
+XLR3   rbl3 0 cparasitic c=13f
+XLB4   wbl4 0 cparasitic c=13f
+XLC4   wblb4 0 cparasitic c=13f
+XLR4   rbl4 0 cparasitic c=13f
+XLB5   wbl5 0 cparasitic c=13f
+XLC5   wblb5 0 cparasitic c=13f
+XLR5   rbl5 0 cparasitic c=13f
+XLB6   wbl6 0 cparasitic c=13f
+XLC6   wblb6 0 cparasitic c=13f
+XLR6   rbl6 0 cparasitic c=13f
+XLB7   wbl7 0 cparasitic c=13f
+XLC7   wblb7 0 cparasitic c=13f
+XLR7   rbl7 0 cparasitic c=13f
+XLB8   wbl8 0 cparasitic c=13f
+XLC8   wblb8 0 cparasitic c=13f
+XLR8   rbl8 0 cparasitic c=13f
+XLB9   wbl9 0 cparasitic c=13f
+XLC9   wblb9 0 cparasitic c=13f
+XLR9   rbl9 0 cparasitic c=13f
+XLB10  wbl10 0 cparasitic c=13f
+XLC10  wblb10 0 cparasitic c=13f
+XLR10  rbl10 0 cparasitic c=13f
+XLB11  wbl11 0 cparasitic c=13f
+XLC11  wblb11 0 cparasitic c=13f
+XLR11  rbl11 0 cparasitic c=13f
+XLB12  wbl12 0 cparasitic c=13f
+XLC12  wblb12 0 cparasitic c=13f
+XLR12  rbl12 0 cparasitic c=13f
+XLB13  wbl13 0 cparasitic c=13f
+XLC13  wblb13 0 cparasitic c=13f
+XLR13  rbl13 0 cparasitic c=13f
+XLB14  wbl14 0 cparasitic c=13f
+XLC14  wblb14 0 cparasitic c=13f
+XLR14  rbl14 0 cparasitic c=13f
+XLB15  wbl15 0 cparasitic c=13f
+XLC15  wblb15 0 cparasitic c=13f
+XLR15  rbl15 0 cparasitic c=13f
+XLWWL  wwl  0 cparasitic c=7f
+XLRWL  rwl  0 cparasitic c=7f
+* the other 15 drivers on the timer's outputs
+XLWEN  wen   0 cparasitic c=75f
+XLHI   hi    0 cparasitic c=45f
+
+.ic v(xc0.q)={0} v(xc0.qb)={vdd}
+.ic v(xc1.q)={vdd} v(xc1.qb)={0}
+.ic v(xc2.q)={0} v(xc2.qb)={vdd}
+.ic v(xc3.q)={vdd} v(xc3.qb)={0}
+.ic v(xc4.q)={0} v(xc4.qb)={vdd}
+.ic v(xc5.q)={vdd} v(xc5.qb)={0}
+.ic v(xc6.q)={0} v(xc6.qb)={vdd}
+.ic v(xc7.q)={vdd} v(xc7.qb)={0}
+.ic v(xc8.q)={0} v(xc8.qb)={vdd}
+.ic v(xc9.q)={vdd} v(xc9.qb)={0}
+.ic v(xc10.q)={0} v(xc10.qb)={vdd}
+.ic v(xc11.q)={vdd} v(xc11.qb)={0}
+.ic v(xc12.q)={0} v(xc12.qb)={vdd}
+.ic v(xc13.q)={vdd} v(xc13.qb)={0}
+.ic v(xc14.q)={0} v(xc14.qb)={vdd}
+.ic v(xc15.q)={vdd} v(xc15.qb)={0}
+
+.options acct method=gear
+.tran 0.1n 95n
+
+.control
+save clk wwl xc0.q xc0.qb xc1.q xc1.qb xc2.q xc2.qb xc3.q xc3.qb xc4.q xc4.qb xc5.q xc5.qb xc6.q xc6.qb xc7.q xc7.qb xc8.q xc8.qb xc9.q xc9.qb xc10.q xc10.qb xc11.q xc11.qb xc12.q xc12.qb xc13.q xc13.qb xc14.q xc14.qb xc15.q xc15.qb
+run
+rusage time tranpoints
+set filetype=binary
+write halfselect_mc.raw
+.endc
+.end

@@ -1,0 +1,32 @@
+pattern: writes and read-back over rows 5 and 10 and their neighbour words
+*------------------------------------------------------------------------------
+* pattern.sp  write and read-back pattern over two rows
+*------------------------------------------------------------------------------
+* Every word of rows 5 and 10 is written and read back twice, so each write
+* half-selects the other three words of its row. As in the smoke bench, the
+* second write (word 1 of row 5, taken at 6.5 periods) gets a starved first
+* pulse and must be finished by a VDD pulse.
+
+.param period=20n
+.include macro_bench.inc
+.include ic_zero.inc
+
+* program 1
+VPROG0 prog0 0 {vdd}
+VPROG1 prog1 0 0
+
+* underdrive rail with the starved first pulse
+VWL    vwwl_low 0 PWL(0 {vwwl_low} {6.6*period} {vwwl_low} {6.6*period+1n} 0.2
++ {7.4*period} 0.2 {7.4*period+1n} {vwwl_low})
+
+.options acct klu method=gear
+.tran 0.1n {72*period}
+
+.control
+save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_wdata0 m_wdata1 m_wdata2 m_wdata3 m_ready m_rvalid m_rdata0 m_rdata1 m_rdata2 m_rdata3 m_wfail m_wcycles0 m_wcycles1 m_wcycles2 m_finished xdut.wwl5 vwwl_low
+run
+rusage time tranpoints
+set filetype=binary
+write pattern.raw
+.endc
+.end

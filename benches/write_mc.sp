@@ -1,0 +1,61 @@
+write_mc: one cell written both ways with its real drivers and timer
+*------------------------------------------------------------------------------
+* write_mc.sp  write cycles of one cell on loaded columns
+*------------------------------------------------------------------------------
+* The cell starts at Q = 0, is written to 1 in clock cycles 0 to 3 and back
+* to 0 in cycles 5 to 8. DONE is held low, so the timer gives the short
+* underdriven pulse in the first cycle of each write and a VDD pulse in each
+* of the next three. Cycles 4 and 9 are the controller's verify reads, with
+* WR low, so DIN never changes on the edge that ends a pulse. The post script
+* counts the pulses each write needed.
+
+.include ../cells/write_timer.spice
+.include ../cells/wwl_driver.spice
+.include ../cells/write_column.spice
+.include ../cells/bitcell.spice
+
+VDD    vdd      0 {vdd}
+VWL    vwwl_low 0 {vwwl_low}
+VCLK   clk_source 0 PULSE(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
+RCLK   clk_source clk 200
+
+* controller side, settled 0.3 ns after each CLK rise
+VFIRST first_source 0 PWL(0 {vdd} 30.3n {vdd} 30.4n 0 110.3n 0 110.4n {vdd} 130.3n {vdd} 130.4n 0)
+VDIN   din_source   0 PWL(0 {vdd} 110.3n {vdd} 110.4n 0)
+VWR    wr_source    0 PWL(0 {vdd} 90.3n {vdd} 90.4n 0 110.3n 0 110.4n {vdd} 190.3n {vdd} 190.4n 0)
+RFIRST first_source first 1k
+RDIN   din_source   din   1k
+RWR    wr_source    wr    1k
+RHIGH  vdd high 1k
+RLOW   0   low  1k
+
+* timer, one row driver and one column
+XTIMER clk high wr first low re pre_b wdrv wen hi vdd 0 write_timer
+XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
+XCOL   low din high wdrv wbl wblb vdd 0 write_column
+XCELL  wwl low wbl wblb vdd vdd 0 bitcell
+
+* the other 15 cells of the row and of the column, and their wire
+XLWWL  wwl  0 cparasitic c=13f
+XLWBL  wbl  0 cparasitic c=13f
+XLWBLB wblb 0 cparasitic c=13f
+* the other 15 drivers and columns on the timer's outputs
+XLWEN  wen   0 cparasitic c=85f
+XLWDRV wdrv  0 cparasitic c=85f
+XLHI   hi    0 cparasitic c=45f
+XLRE   re    0 cparasitic c=60f
+XLPRE  pre_b 0 cparasitic c=40f
+
+.ic v(xcell.q)=0 v(xcell.qb)={vdd}
+
+.options acct method=gear
+.tran 0.1n 215n
+
+.control
+save clk wen wwl xcell.q xcell.qb
+run
+rusage time tranpoints
+set filetype=binary
+write write_mc.raw
+.endc
+.end

@@ -1,0 +1,29 @@
+*------------------------------------------------------------------------------
+* read_column.spice  RBL precharge, keeper, skewed sense and read latch
+*------------------------------------------------------------------------------
+.include gates.spice
+
+.subckt read_column RBL PRE_B LE RDATA VDD VSS
+
+* precharge
+* 0.6 um lifts 20 fF of bit line from 0 in about 0.2 ns at ss_cold, well
+* inside the 1.5 ns before RE at the fastest corner (gmid_on_current)
+XPRE  RBL PRE_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* skewed sense inverter, SO rises when RBL falls
+* strong PMOS raises the trip point so a falling RBL is seen early
+XSP   SO RBL VDD VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1
+XSN   SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* keepers
+* high side holds a precharged RBL against leakage; 1 um length keeps it
+* under a tenth of the read stack current (gmid_pmos)
+XKP   RBL SO VDD VDD sg13_lv_pmos w=0.15u l=1.0u ng=1
+* low side holds a discharged RBL, so the sense input is driven in every
+* state, standby included
+XKN   RBL SO VSS VSS sg13_lv_nmos w=0.15u l=1.0u ng=1
+
+* read latch, RDATA = Q, open while LE is high
+XILE  LE LEB VDD VSS inv
+XLAT  SO LE LEB RDATA VDD VSS latchn wn=0.3u wp=0.6u
+.ends read_column

@@ -1,0 +1,67 @@
+*------------------------------------------------------------------------------
+* write_timer.spice  read and write phase timing from the clock
+*------------------------------------------------------------------------------
+.include gates.spice
+
+.subckt write_timer CLK RD WR FIRST DONE RE PRE_B WDRV WEN HI VDD VSS
+
+* clock buffers
+XC1   CLK  CLKB VDD VSS inv
+XC2   CLKB CLKI VDD VSS inv wn=0.6u wp=1.2u
+
+* RE delay line, one NMOS-limited stage
+* L = 1 um on a 1.8 x 1.8 um gate load gives about 1.6 ns at ff, 0.95 V, 0 C
+* and 3.4 ns at ss_cold (delay, nstage rows)
+XR1   CLKI R1  VDD VSS nstage length=1u capw=1.5u capl=1.5u
+XR2   R1   CLKD VDD VSS inv
+
+* read enable and precharge
+* RE drives 16 RWL gates, 16 read latches and the word latches, about 80 fF
+XRA   CLKI CLKD RD REN VDD VSS nand3
+XRB   REN  RE1 VDD VSS inv wn=0.6u wp=1.2u
+XRC   RE1  RE2 VDD VSS inv wn=0.9u wp=1.8u
+XRD   RE2  RE  VDD VSS inv wn=2.4u wp=4.8u
+* PRE_B low from CLK rise to RE rise, onto 16 precharge gates
+XPA   CLKI R1 RD PRN VDD VSS nand3
+XPB   PRN  PR1 VDD VSS inv wn=0.6u wp=1.2u
+XPC   PR1  PRE_B VDD VSS inv wn=1.2u wp=2.4u
+
+* write request, W = WR and (FIRST or not DONE)
+XF1   FIRST FB VDD VSS inv
+XF2   FB DONE FD VDD VSS nand2
+XF3   WR FD WN VDD VSS nand2
+XF4   WN W VDD VSS inv
+
+* WDRV hold, stays high about 1.2 ns past CLK rise so the bit lines are
+* still driven while the word line falls (delay, nstage rows)
+XH1   CLKI H1 VDD VSS nstage length=1u capw=1.1u capl=1.1u
+XH2   H1 H1B VDD VSS inv
+XH3   H1B H1T VDD VSS inv
+XH4   W H1T WDN VDD VSS nand2
+XH5   WDN WD1 VDD VSS inv wn=0.6u wp=1.2u
+XH6   WD1 WD2 VDD VSS inv wn=0.9u wp=1.8u
+XH7   WD2 WDRV VDD VSS inv wn=2.4u wp=4.8u
+
+* WEN start, after the bit lines have settled
+* L = 1 um on 1.2 x 1.2 um: about 1.1 ns at tt, 0.8 ns at the fastest corner
+XE1   CLKB E1 VDD VSS nstage length=1u capw=0.8u capl=0.8u
+XE2   E1 E1B VDD VSS inv
+
+* short pulse end, t_short after WEN start
+* one NMOS-limited stage, L = 1 um on 2.2 x 2.2 um, so the pulse lengthens
+* with slow NMOS: about 3.2 ns at sf_cold, 4.4 ns at ss_cold, 2 ns at ff, 0 C
+XS1   E1B S1 VDD VSS nstage length=1u capw=1.9u capl=1.9u
+XS2   S1 SE VDD VSS inv
+XS5   FIRST SE SX VDD VSS nand2
+
+* WEN, full phase unless FIRST
+XW1   W E1B CLKB SX WEN0 VDD VSS nand4
+XW2   WEN0 WE1 VDD VSS inv wn=0.6u wp=1.2u
+XW3   WE1 WE2 VDD VSS inv wn=0.9u wp=1.8u
+XW4   WE2 WEN VDD VSS inv wn=2.4u wp=4.8u
+
+* HI, VDD rail from the second write cycle on
+XI1   FIRST HI0 VDD VSS inv
+XI2   HI0 HI1 VDD VSS inv wn=0.6u wp=1.2u
+XI3   HI1 HI VDD VSS inv wn=1.2u wp=2.4u
+.ends write_timer

@@ -1,0 +1,31 @@
+*------------------------------------------------------------------------------
+* wwl_driver.spice  two-rail write word-line driver with row latch
+*------------------------------------------------------------------------------
+.include gates.spice
+
+.subckt wwl_driver SEL WEN HI WWL VDD VWWL_LOW VSS
+
+* local complements
+XIW   WEN WENB VDD VSS inv
+XIH   HI  HIB  VDD VSS inv
+
+* row-select latch, open only while WEN is low so a new address never
+* reaches a raised word line
+XL    SEL WENB WEN SELB VDD VSS latchn
+XLS   SELB SELL VDD VSS inv
+
+* rail choice
+* HI is stable whenever WEN is low, so the two pull-up gates are never low together
+XGD   SELL WEN     GB  VDD VSS nand2
+XGH   SELL WEN HI  PHB VDD VSS nand3
+XGL   SELL WEN HIB PLB VDD VSS nand3
+
+* output stage, both pull-ups in the n-well at VDD
+* VDD pull-up: 1.0 um lifts 18 fF of word line in about 0.1 ns at ss_cold (gmid_on_current)
+XPH   WWL PHB VDD      VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
+* VWWL_LOW pull-up: only about 0.2 V of overdrive at ss_cold, so 2 um brings
+* the line within 20 mV of the rail well inside half of t_short (gmid_pmos)
+XPL   WWL PLB VWWL_LOW VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
+* pull-down: 0.6 um discharges the line in under 0.1 ns (gmid_on_current)
+XNW   WWL GB  VSS      VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+.ends wwl_driver

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, and again
+later from the specification and the plan alone. Each finding below gives the
+failing case, its severity, the fix taken into the design and the test or run
+that covers it. The last column says whether that test exists in this tree
+now. No limit of the specification was eased for any fix.
+
+1. Findings on the plan
+-----------------------
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - DR-1
+     - Standby leakage above 2 uA at ff_hot if the write bit lines and RBL
+       are held at VDD across every cell.
+     - blocking
+     - Off-current tables per W and L at ff_hot come first. The write drivers
+       are released outside WDRV, RBL is precharged only from CLK rise to RE
+       rise, and minimum-length NMOS is used where the table shows it leaks
+       least.
+     - ``sizing/ioff.py``; the leakage bench at ff_hot (row
+       standby_leakage), with three stored patterns.
+     - yes
+   * - DR-2
+     - A nominal cell does not write in the underdriven first pulse at
+       sf_cold, so the model has no first-cycle write time there.
+     - blocking
+     - Cell pull-up weakened by length (L = 0.3 um) from the write-margin
+       sweep at sf_cold. The t_short line is NMOS-limited, and the VWWL_LOW
+       pull-up of the driver is 2 um wide.
+     - ``sizing/write_margin.py``; write_mc without mismatch at all five
+       corners (recorded in the README); write_mc with 200 samples at
+       ss_cold (row write_mismatch); the model bench at sf_cold.
+     - yes, but the model bench and the 200-sample run at sf_cold are not
+       built or run yet
+   * - DR-3
+     - CI cost under-counted; a 10 ps print step alone would take hours.
+     - serious
+     - Every macro deck steps tran at 0.1 ns or more and sets
+       ``.options acct``. Delay lines are single NMOS-limited stages.
+       Mismatch benches keep one cell or one row with cparasitic column
+       loads.
+     - smoke and pattern print accepted points and analysis seconds; the CI
+       log times the whole sign-off run.
+     - yes
+   * - DR-4
+     - What a write cycle is was not defined, so a write of four pulses could
+       not be told from a failed one.
+     - minor
+     - A write cycle is one read and one WWL pulse, and a write of N write
+       cycles occupies N + 1 clock cycles. The pattern prints clock cycles
+       per write.
+     - The controller's Verilator bench with a stub macro that needs 1, 2, 4
+       pulses or never writes (``make ctrl-test``); the logic bench around
+       the model later.
+     - stub bench yes, logic bench not yet
+   * - DR-5
+     - The fastest point is ff at 0.95 V and 0 C, where the RE delay set at
+       ff_hot leaves little margin over the last address edge.
+     - minor
+     - The RE line is sized for at least 1.5 ns at ff, 0.95 V, 0 C, and the
+       input window is 0.1 to 0.8 ns.
+     - A crossing run of smoke at ff, 0.95 V, 0 C.
+     - not run yet
+   * - DR-6
+     - A failed write looked like a four-pulse write and passed.
+     - minor
+     - The errors figure counts writes that raised wfail, and such a write
+       counts as five write cycles.
+     - ``tests/test_transactions.py``; the planted fault
+       ``tests/faults/weak_write_driver.patch``, which must fail
+       function_typical.
+     - yes
+
+2. Findings of the second review
+--------------------------------
+
+The second review worked cases through the plan without simulation. Each case
+was then run on the shortest bench that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R2-1
+     - No whole-macro run exercises the retry, because nominal cells always
+       write in the first pulse. A timer whose DONE input is tied high, or a
+       miswired HI, would pass every macro bench.
+     - serious
+     - smoke and pattern lower the bench's VWWL_LOW to 0.2 V across the
+       second write's first pulse. That write must take exactly two write
+       cycles with a second pulse at VDD, and every word of the row must
+       read back correctly.
+     - Rows retry_typical, retry_typical_vdd_pulse, retry_pattern and
+       retry_pattern_vdd_pulse of the project's configuration, with
+       function_typical and pattern_readback.
+     - yes
+   * - R2-2
+     - All-0 and all-1 arrays let the floating write bit lines settle at the
+       cells' own level, which hides the bit-line leakage of a mixed array.
+     - serious
+     - The leakage bench adds an array with eight rows of each value, enters
+       standby through a read of a 1 and an idle cycle, and reports the
+       worst settled current. The read column has a low-side keeper, so a
+       discharged RBL is held low in standby and the sense input never
+       floats.
+     - The leakage bench at ff_hot (row standby_leakage).
+     - yes
+   * - R2-3
+     - Nothing holds the routed controller to the 0.1 to 0.8 ns input window.
+       A late ROW lets RE open the old row, and the wrong read-out is then
+       written back into the half-selected cells.
+     - serious
+     - The flow's constraints must bound every macro-side controller output
+       to 0.1 to 0.8 ns after the external CLK rise, clock tree included.
+     - The flow bench (rows flow_slack_slow and flow_slack_fast).
+     - not built yet; listed in ``signoff/pending`` as flow_input_window

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# post.py  figures of the cosimulation benches from their raw files
+# ------------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .rawfile import RawFileError, read_raw
+from .transactions import (ProgramError, TransactionError, check_transactions, count_operations,
+                           measure_retry, read_program)
+from .waves import WaveError
+from .blocks import BlockError, halfselect, pulse_width, read_access, supply, write_cycles
+from .worst import WorstCaseError
+
+ROOT = Path(__file__).resolve().parent.parent
+PROGRAMS = ROOT / "benches" / "cosim" / "programs"
+BENCHES = ("pattern", "smoke", "power")
+BLOCK_BENCHES = ("read", "write_mc", "halfselect_mc")
+PERIOD = 20e-9
+FIRST_EDGE = 10e-9
+
+
+def load(bench: str, program: str | None):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RawFileError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    raw = read_raw(Path(folder) / f"{bench}.raw")
+    operations = read_program(program or PROGRAMS / f"{bench}.txt")
+    return raw, count_operations(operations)
+
+
+def show(figures: dict[str, float]) -> None:
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m sram_measure.post",
+                                      description="Read $SIGNOFF_DIR/NAME.raw and print the bench figures.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for bench in BENCHES:
+        command = commands.add_parser(bench, help=f"transactions of {bench}.raw against {bench}.txt")
+        command.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
+    for bench in BLOCK_BENCHES:
+        commands.add_parser(bench, help=f"figures of {bench}.raw")
+    retry = commands.add_parser("retry", help="transactions plus the pulses of one retried write")
+    retry.add_argument("bench", help="NAME of NAME.raw and NAME.txt")
+    retry.add_argument("--write", type=int, required=True, help="index among the program's writes, 0 first")
+    retry.add_argument("--wwl", nargs="+", required=True, help="WWL nodes, for example v(xdut.xwwl5.wwl)")
+    retry.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
+    arguments = parser.parse_args(argv)
+
+    bench = arguments.bench if arguments.command == "retry" else arguments.command
+    if bench in BLOCK_BENCHES:
+        return block_main(bench)
+    try:
+        raw, expected = load(bench, arguments.program)
+        result = check_transactions(raw.time, raw, expected)
+        for problem in result.problems:
+            print(f"error: {problem}", file=sys.stderr)
+        show(result.figures())
+        show(accounting(run_folder() / "run.log"))
+        if result.cycles_per_write is None:
+            print("no write completed, so cycles_per_write is not printed", file=sys.stderr)
+        if arguments.command == "retry":
+            retried = measure_retry(raw.time, raw, arguments.write, [node.lower() for node in arguments.wwl])
+            show({"retry_write_cycles": retried.write_cycles, "retry_wwl_peak_v": retried.wwl_peak_v})
+    except (RawFileError, ProgramError, TransactionError, WaveError) as error:
+        print(f"sram_measure.post {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def run_folder() -> Path:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RawFileError("SIGNOFF_DIR is not set, so there is no run folder to read")
+    return Path(folder)
+
+
+def accounting(log: Path) -> dict[str, float]:
+    """Accepted points and CPU seconds that ngspice's rusage wrote in the run log."""
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, _, value = line.partition("=")
+        key = {"Transient timepoints": "points", "Total analysis time (seconds)": "analysis_seconds"}.get(name.strip())
+        if key:
+            figures[key] = float(value)
+    return figures
+
+
+def block_figures(bench: str, raw) -> dict[str, float]:
+    time = raw.time
+    vdd = supply(raw)
+    if bench == "read":
+        outputs = {f"column{c}": f"v(xdut.xrcol{c}.so)" for c in range(16)}
+        column, worst, _ = read_access(time, raw, "v(xdut.rwl5)", outputs, vdd)
+        return {"access_ns": worst * 1e9, "slowest_column": float(column.removeprefix("column"))}
+    if bench == "write_mc":
+        q, qb, wwl = raw["v(xcell.q)"], raw["v(xcell.qb)"], raw["v(wwl)"]
+        up = write_cycles(time, q, qb, wwl, FIRST_EDGE, PERIOD, 4, True, vdd)
+        down = write_cycles(time, q, qb, wwl, FIRST_EDGE + 5 * PERIOD, PERIOD, 4, False, vdd)
+        cycles = max(up.pulses, down.pulses)
+        t_short = pulse_width(time, raw["v(wen)"], FIRST_EDGE + PERIOD / 2, FIRST_EDGE + PERIOD, vdd)
+        figures = {"write_cycles": float(cycles), "first_cycle": float(cycles == 1),
+                   "t_short_ns": t_short * 1e9}
+        # a write time only where both directions were written
+        if cycles <= 4:
+            figures["write_ns"] = max(up.write_time, down.write_time) * 1e9
+        return figures
+    if bench == "halfselect_mc":
+        selected = {1, 5, 9, 13}
+        cells = {f"cell{c}": (raw[f"v(xc{c}.q)"], raw[f"v(xc{c}.qb)"]) for c in range(16) if c not in selected}
+        checks = [FIRST_EDGE + k * PERIOD - 0.2e-9 for k in range(1, 5)]
+        flips, _, margin = halfselect(time, cells, checks, (FIRST_EDGE, FIRST_EDGE + 4 * PERIOD))
+        return {"flips": float(flips), "margin_v": margin}
+    raise BlockError(f"no figures are defined for {bench}")
+
+
+def block_main(bench: str) -> int:
+    try:
+        folder = run_folder()
+        raw = read_raw(folder / f"{bench}.raw")
+        show(block_figures(bench, raw) | accounting(folder / "run.log"))
+    except (RawFileError, BlockError, WaveError, WorstCaseError, KeyError, ValueError) as error:
+        print(f"sram_measure.post {bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------------------
+# synthetic.py  monitor waveforms of an ideal controller
+# ------------------------------------------------------------------------------
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+from sram_measure.transactions import ADDRESS_BITS, COUNT_BITS, DATA_BITS, parse_program
+
+PERIOD = 20e-9
+STEP   = 0.1e-9
+SETTLE = 0.3e-9
+VDD    = 0.9
+
+
+class Run:
+    """Monitors of a run of a program, one level per clock interval.
+
+    Level j of a node is what it holds just before rising edge j; edge k rises at
+    (k + 0.5) * PERIOD and the monitors move SETTLE after it.
+    """
+
+    def __init__(self, program: str, pulses: dict[int, int] | None = None,
+                 failing: set[int] | None = None, wrong_reads: set[int] | None = None):
+        self.operations = parse_program(program)
+        self.pulses = pulses or {}
+        self.failing = failing or set()
+        self.wrong_reads = wrong_reads or set()
+        self.levels: dict[str, dict[int, int]] = {}
+        self.write_edges: list[tuple[int, int]] = []
+        self._play()
+
+    def _set(self, node: str, level: int, value: int) -> None:
+        self.levels.setdefault(node, {})[level] = value
+
+    def _set_bus(self, prefix: str, width: int, level: int, value: int) -> None:
+        for bit in range(width):
+            self._set(f"{prefix}{bit}", level, (value >> bit) & 1)
+
+    def _play(self) -> None:
+        memory = [0] * (1 << ADDRESS_BITS)
+        edge, write_number, read_number = 1, 0, 0
+        for operation in self.operations:
+            if operation.kind == "I":
+                edge += operation.cycles
+                continue
+            self._set("m_req", edge, 1)
+            self._set("m_we", edge, int(operation.kind == "W"))
+            self._set_bus("m_addr", ADDRESS_BITS, edge, operation.address)
+            if operation.kind == "R":
+                data = memory[operation.address]
+                if read_number in self.wrong_reads:
+                    data ^= 0b0100
+                self._set("m_rvalid", edge + 2, 1)
+                self._set_bus("m_rdata", DATA_BITS, edge + 2, data)
+                read_number += 1
+                edge += 1
+                continue
+            self._set_bus("m_wdata", DATA_BITS, edge, operation.data)
+            count = self.pulses.get(write_number, 1)
+            for level in range(edge + 1, edge + count + 1):
+                self._set("m_ready", level, 0)
+            completion = edge + count + 1
+            self._set_bus("m_wcycles", COUNT_BITS, completion + 1, count)
+            if write_number in self.failing:
+                self._set("m_wfail", completion + 1, 1)
+            else:
+                memory[operation.address] = operation.data
+            self.write_edges.append((edge, completion))
+            write_number += 1
+            edge = completion
+        self.last_edge = edge - 1
+        self._set("m_finished", edge + 1, 1)
+        self.edge_count = edge + 3
+
+    def edge_time(self, edge: int) -> float:
+        return (edge + 0.5) * PERIOD
+
+    def waveforms(self, end: float | None = None, clock: bool = True) -> tuple[np.ndarray, dict]:
+        if end is None:
+            end = self.edge_count * PERIOD
+        time = np.arange(int(round(end / STEP)) + 1) * STEP
+        phase = np.mod(time / PERIOD, 1.0)
+        signals = {"clk": VDD * (phase >= 0.5) if clock else np.zeros_like(time)}
+
+        moves = np.array([self.edge_time(edge) + SETTLE for edge in range(self.edge_count + 1)])
+        level = np.searchsorted(moves, time, side="left")
+        nodes = (["m_req", "m_we", "m_ready", "m_rvalid", "m_wfail", "m_finished"]
+                 + [f"m_addr{bit}" for bit in range(ADDRESS_BITS)]
+                 + [f"m_wdata{bit}" for bit in range(DATA_BITS)]
+                 + [f"m_rdata{bit}" for bit in range(DATA_BITS)]
+                 + [f"m_wcycles{bit}" for bit in range(COUNT_BITS)])
+        for node in nodes:
+            default = 1 if node == "m_ready" else 0
+            per_level = np.full(self.edge_count + 2, default)
+            for index, value in self.levels.get(node, {}).items():
+                per_level[index] = value
+            # a request, rvalid and result are held one cycle only
+            signals[node] = VDD * per_level[level].astype(float)
+        return time, signals
+
+    def wwl(self, time: np.ndarray, write_number: int, first: float, later: float) -> np.ndarray:
+        """WWL of one write, one pulse in each CLK-low phase of its cycles."""
+        start, completion = self.write_edges[write_number]
+        wave = np.zeros_like(time)
+        for pulse in range(completion - start - 1):
+            begin = self.edge_time(start + pulse) + PERIOD / 2 + 1e-9
+            finish = self.edge_time(start + pulse + 1) - 1e-9
+            wave[(time >= begin) & (time <= finish)] = first if pulse == 0 else later
+        return wave
+
+
+def write_binary_raw(path: Path, time: np.ndarray, signals: dict[str, np.ndarray]) -> None:
+    names = ["time"] + [f"v({node})" for node in signals]
+    header = [
+        "Title: synthetic monitors",
+        "Date: none",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {time.size}",
+        "Variables:",
+    ] + [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)] + ["Binary:"]
+    table = np.column_stack([time] + list(signals.values())).astype("<f8")
+    Path(path).write_bytes(("\n".join(header) + "\n").encode("ascii") + table.tobytes())

@@ -1,0 +1,82 @@
+# ------------------------------------------------------------------------------
+# test_post.py  command line of the bench post script
+# ------------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sram_measure import post
+from synthetic import Run, write_binary_raw
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Transient timepoints = 1234\nTotal analysis time (seconds) = 56.5\n")
+    return tmp_path
+
+
+def figures(text):
+    pairs = [line.split(" = ") for line in text.splitlines() if " = " in line]
+    return {name: float(value) for name, value in pairs}
+
+
+def test_pattern_figures(run_folder, capsys):
+    time, signals = Run((CASES / "clean.txt").read_text(), pulses={2: 2}).waveforms()
+    write_binary_raw(run_folder / "pattern.raw", time, signals)
+    assert post.main(["pattern", "--program", str(CASES / "clean.txt")]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed == {"errors": 0, "checked_reads": 4, "unchecked_reads": 0, "writes": 3,
+                       "max_write_cycles": 2, "cycles_per_write": pytest.approx(7 / 3, rel=1e-5), "finished": 1,
+                       "points": 1234, "analysis_seconds": 56.5}
+
+
+def test_retry_figures(run_folder, capsys):
+    run = Run((CASES / "retry.txt").read_text(), pulses={0: 3})
+    time, signals = run.waveforms()
+    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, first=0.75, later=0.88)
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    code = post.main(["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)",
+                      "--program", str(CASES / "retry.txt")])
+    assert code == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["retry_write_cycles"] == 3
+    assert printed["retry_wwl_peak_v"] == pytest.approx(0.88)
+    assert printed["errors"] == 0
+
+
+def test_missing_raw_fails(run_folder, capsys):
+    assert post.main(["smoke", "--program", str(CASES / "clean.txt")]) == 1
+    captured = capsys.readouterr()
+    assert "not found" in captured.err
+    assert " = " not in captured.out
+
+
+def test_garbled_raw_fails(run_folder, capsys):
+    (run_folder / "power.raw").write_bytes((CASES / "good_binary.raw").read_bytes()[:900])
+    assert post.main(["power", "--program", str(CASES / "clean.txt")]) == 1
+    assert "truncated" in capsys.readouterr().err
+
+
+def test_run_without_signoff_dir_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["pattern"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_module_entry_point(tmp_path):
+    time, signals = Run((CASES / "clean.txt").read_text(), wrong_reads={0}).waveforms()
+    write_binary_raw(tmp_path / "pattern.raw", time, signals)
+    (tmp_path / "run.log").write_text("Transient timepoints = 10\n")
+    completed = subprocess.run(
+        [sys.executable, "-m", "sram_measure.post", "pattern", "--program", str(CASES / "clean.txt")],
+        cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert completed.returncode == 0
+    assert figures(completed.stdout)["errors"] == 1
+    assert "expected 0xa" in completed.stderr
