@@ -41,7 +41,7 @@ XPIND  done  0 cparasitic c=5f
 .tran 0.1n 70n
 
 .control
-save clk xdut.rwl5 xdut.rwl6 dout0 dout1 dout2 dout3 xdut.xrcol0.so xdut.xrcol1.so xdut.xrcol2.so xdut.xrcol3.so xdut.xrcol4.so xdut.xrcol5.so xdut.xrcol6.so xdut.xrcol7.so xdut.xrcol8.so xdut.xrcol9.so xdut.xrcol10.so xdut.xrcol11.so xdut.xrcol12.so xdut.xrcol13.so xdut.xrcol14.so xdut.xrcol15.so
+save clk xdut.re xdut.rwl5 xdut.rwl6 dout0 dout1 dout2 dout3 xdut.xrcol0.so xdut.xrcol1.so xdut.xrcol2.so xdut.xrcol3.so xdut.xrcol4.so xdut.xrcol5.so xdut.xrcol6.so xdut.xrcol7.so xdut.xrcol8.so xdut.xrcol9.so xdut.xrcol10.so xdut.xrcol11.so xdut.xrcol12.so xdut.xrcol13.so xdut.xrcol14.so xdut.xrcol15.so
 run
 rusage time tranpoints
 set filetype=binary

@@ -52,7 +52,7 @@ XLPRE  pre_b 0 cparasitic c=40f
 .tran 0.1n 215n
 
 .control
-save clk wen wwl xcell.q xcell.qb
+save clk wen wwl vwwl_low xcell.q xcell.qb
 run
 rusage time tranpoints
 set filetype=binary

@@ -6,8 +6,8 @@
 .subckt read_column RBL PRE_B LE RDATA VDD VSS
 
 * precharge
-* 0.6 um lifts 20 fF of bit line from 0 in about 0.2 ns at ss_cold, well
-* inside the 1.5 ns before RE at the fastest corner (gmid_on_current)
+* 0.6 um at 48 uA/um lifts 20 fF of bit line from 0 in about 0.6 ns at
+* ss_cold, inside the 1.5 ns before RE at the fastest corner (gmid_on_current)
 XPRE  RBL PRE_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * skewed sense inverter, SO rises when RBL falls
@@ -16,8 +16,8 @@ XSP   SO RBL VDD VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1
 XSN   SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * keepers
-* high side holds a precharged RBL against leakage; 1 um length keeps it
-* under a tenth of the read stack current (gmid_pmos)
+* high side holds a precharged RBL against leakage; at 1 um length it gives
+* 1.5 uA at ss_cold, about a tenth of the read stack (gmid_on_current)
 XKP   RBL SO VDD VDD sg13_lv_pmos w=0.15u l=1.0u ng=1
 * low side holds a discharged RBL, so the sense input is driven in every
 * state, standby included

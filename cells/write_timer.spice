@@ -10,8 +10,9 @@ XC1   CLK  CLKB VDD VSS inv
 XC2   CLKB CLKI VDD VSS inv wn=0.6u wp=1.2u
 
 * RE delay line, one NMOS-limited stage
-* L = 1 um on a 1.8 x 1.8 um gate load gives about 1.6 ns at ff, 0.95 V, 0 C
-* and 3.4 ns at ss_cold (delay, nstage rows)
+* L = 1 um on a 1.5 x 1.5 um gate load spreads 1.6 times from tt to ss_cold
+* (delay, nmos_limited rows). In the macro RE rises 1.8 ns after CLK at ff,
+* 0.95 V, 0 C and 4.0 ns after it at ss_cold (read bench)
 XR1   CLKI R1  VDD VSS nstage length=1u capw=1.5u capl=1.5u
 XR2   R1   CLKD VDD VSS inv
 
@@ -32,8 +33,8 @@ XF2   FB DONE FD VDD VSS nand2
 XF3   WR FD WN VDD VSS nand2
 XF4   WN W VDD VSS inv
 
-* WDRV hold, stays high about 1.2 ns past CLK rise so the bit lines are
-* still driven while the word line falls (delay, nstage rows)
+* WDRV hold, stays high past CLK rise until the word line has fallen, which
+* takes up to 1.2 ns at tt; L = 1 um on 1.1 x 1.1 um (delay, nmos_limited rows)
 XH1   CLKI H1 VDD VSS nstage length=1u capw=1.1u capl=1.1u
 XH2   H1 H1B VDD VSS inv
 XH3   H1B H1T VDD VSS inv
@@ -43,14 +44,16 @@ XH6   WD1 WD2 VDD VSS inv wn=0.9u wp=1.8u
 XH7   WD2 WDRV VDD VSS inv wn=2.4u wp=4.8u
 
 * WEN start, after the bit lines have settled
-* L = 1 um on 1.2 x 1.2 um: about 1.1 ns at tt, 0.8 ns at the fastest corner
+* L = 1 um on 0.8 x 0.8 um, the smallest load of the delay table; WEN rises
+* about 1.6 ns after CLK fall at tt (write_mc bench)
 XE1   CLKB E1 VDD VSS nstage length=1u capw=0.8u capl=0.8u
 XE2   E1 E1B VDD VSS inv
 
 * short pulse end, t_short after WEN start
-* one NMOS-limited stage, L = 1 um on 2.2 x 2.2 um, so the pulse lengthens
-* with slow NMOS: about 3.2 ns at sf_cold, 4.4 ns at ss_cold, 2 ns at ff, 0 C
-XS1   E1B S1 VDD VSS nstage length=1u capw=1.9u capl=1.9u
+* one NMOS-limited stage, L = 1 um on 2 x 2 um, so the pulse lengthens with
+* slow NMOS (delay, nmos_limited rows). WEN is then 3.6 ns at sf_cold, 4.6 ns
+* at ss_cold and 2.1 ns at ff, 0.95 V, 0 C (write_mc bench)
+XS1   E1B S1 VDD VSS nstage length=1u capw=2.0u capl=2.0u
 XS2   S1 SE VDD VSS inv
 XS5   FIRST SE SX VDD VSS nand2
 

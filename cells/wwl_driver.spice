@@ -21,11 +21,11 @@ XGH   SELL WEN HI  PHB VDD VSS nand3
 XGL   SELL WEN HIB PLB VDD VSS nand3
 
 * output stage, both pull-ups in the n-well at VDD
-* VDD pull-up: 1.0 um lifts 18 fF of word line in about 0.1 ns at ss_cold (gmid_on_current)
+* VDD pull-up: 1.0 um at 48 uA/um lifts 18 fF of word line in about 0.3 ns at ss_cold (gmid_on_current)
 XPH   WWL PHB VDD      VDD sg13_lv_pmos w=1.0u l=0.13u ng=1
 * VWWL_LOW pull-up: only about 0.2 V of overdrive at ss_cold, so 2 um brings
 * the line within 20 mV of the rail well inside half of t_short (gmid_pmos)
 XPL   WWL PLB VWWL_LOW VDD sg13_lv_pmos w=2.0u l=0.13u ng=2
-* pull-down: 0.6 um discharges the line in under 0.1 ns (gmid_on_current)
+* pull-down: 0.6 um at 88 uA/um discharges the line in about 0.3 ns at ss_cold (gmid_on_current)
 XNW   WWL GB  VSS      VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 .ends wwl_driver

@@ -80,7 +80,7 @@ The findings of the first review are listed in the table below.
      - The errors figure counts writes that raised wfail, and such a write
        counts as five write cycles.
      - ``tests/test_transactions.py``; the planted fault
-       ``tests/faults/weak_write_driver.patch``, which must fail
+       ``tests/faults/weak_wwl_driver.patch``, which must fail
        function_typical.
      - yes
 

@@ -7,7 +7,8 @@ from ngspice_run import (CORNERS, CORNER_NAMES, SCRATCH, TABLES, SimulationError
 
 SCRIPT = "delay.py"
 STAGE_LENGTHS_UM = [0.5, 1.0, 2.0, 4.0]
-LOADS = {"2x2": (2.0, 2.0), "4x4": (4.0, 4.0)}
+LOADS = {"0.8x0.8": (0.8, 0.8), "1.1x1.1": (1.1, 1.1), "1.5x1.5": (1.5, 1.5), "1.9x1.9": (1.9, 1.9),
+         "2x2": (2.0, 2.0), "4x4": (4.0, 4.0)}
 EDGE_S = 20e-12
 START_S = 1e-9
 FO4_STOP_S = 6e-9

@@ -11,7 +11,7 @@ from pathlib import Path
 from .rawfile import RawFileError, read_raw
 from .transactions import (ProgramError, TransactionError, check_transactions, count_operations,
                            measure_retry, read_program)
-from .waves import WaveError
+from .waves import WaveError, crossings, delay, values_at
 from .blocks import BlockError, halfselect, pulse_width, read_access, supply, write_cycles
 from .worst import WorstCaseError
 
@@ -60,7 +60,7 @@ def main(argv: list[str] | None = None) -> int:
         raw, expected = load(bench, arguments.program)
         result = check_transactions(raw.time, raw, expected)
         for problem in result.problems:
-            print(f"error: {problem}", file=sys.stderr)
+            print(f"miss: {problem}", file=sys.stderr)
         show(result.figures())
         show(accounting(run_folder() / "run.log"))
         if result.cycles_per_write is None:
@@ -98,15 +98,21 @@ def block_figures(bench: str, raw) -> dict[str, float]:
     if bench == "read":
         outputs = {f"column{c}": f"v(xdut.xrcol{c}.so)" for c in range(16)}
         column, worst, _ = read_access(time, raw, "v(xdut.rwl5)", outputs, vdd)
-        return {"access_ns": worst * 1e9, "slowest_column": float(column.removeprefix("column"))}
+        # RE opens the DOUT and DONE latches, so its delay is also their hold
+        re_delay = delay(time, raw["v(clk)"], raw["v(xdut.re)"], vdd / 2, 1, "rising", "rising")
+        return {"access_ns": worst * 1e9, "slowest_column": float(column.removeprefix("column")),
+                "re_delay_ns": re_delay * 1e9}
     if bench == "write_mc":
         q, qb, wwl = raw["v(xcell.q)"], raw["v(xcell.qb)"], raw["v(wwl)"]
         up = write_cycles(time, q, qb, wwl, FIRST_EDGE, PERIOD, 4, True, vdd)
         down = write_cycles(time, q, qb, wwl, FIRST_EDGE + 5 * PERIOD, PERIOD, 4, False, vdd)
         cycles = max(up.pulses, down.pulses)
         t_short = pulse_width(time, raw["v(wen)"], FIRST_EDGE + PERIOD / 2, FIRST_EDGE + PERIOD, vdd)
+        # how far the underdriven word line still is from its rail half-way through t_short
+        rise = crossings(time, wwl, vdd / 4, "rising")[0]
+        shortfall = values_at(time, raw["v(vwwl_low)"] - wwl, rise + t_short / 2)[0]
         figures = {"write_cycles": float(cycles), "first_cycle": float(cycles == 1),
-                   "t_short_ns": t_short * 1e9}
+                   "t_short_ns": t_short * 1e9, "wwl_shortfall_mv": shortfall * 1e3}
         # a write time only where both directions were written
         if cycles <= 4:
             figures["write_ns"] = max(up.write_time, down.write_time) * 1e9

@@ -318,12 +318,11 @@ def measure_retry(time, signals: Mapping[str, np.ndarray], write_index: int, wwl
     write = result.writes[write_index]
     if write.completion is None:
         raise TransactionError(f"write {write_index} never completed")
-    if write.pulses < 2:
-        raise TransactionError(
-            f"write {write_index} took {write.pulses} pulse(s), so there is no retry to measure")
 
     # The window opens at the edge that ends write cycle 1, not at the second
     # crossing, because the short first pulse need not reach VDD/2 on a loaded WWL.
+    # A write that took one pulse gives its confirming read cycle here, where
+    # the peak stays low, so a missing retry shows in both figures.
     envelope = np.max([signal(signals, node) for node in wwl_nodes], axis=0)
     start, end = samples.edges[write.edge], samples.edges[write.completion]
     window = (time >= samples.edges[write.edge + 1]) & (time <= end)

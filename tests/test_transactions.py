@@ -137,9 +137,10 @@ def test_retry_peak_skips_first_pulse(later):
     assert retry.wwl_peak_v == pytest.approx(later)
 
 
-def test_retry_of_single_pulse_write_raises():
+def test_single_pulse_write_reads_as_a_missing_retry():
     run = Run(program("retry.txt"))
     time, signals = run.waveforms()
     signals["v(xdut.xwwl1.wwl)"] = run.wwl(time, 0, first=0.75, later=0.9)
-    with pytest.raises(TransactionError, match="no retry"):
-        measure_retry(time, signals, 0, ["v(xdut.xwwl1.wwl)"])
+    retry = measure_retry(time, signals, 0, ["v(xdut.xwwl1.wwl)"])
+    assert retry.write_cycles == 1
+    assert retry.wwl_peak_v < 0.1
