@@ -25,5 +25,7 @@ XKN   RBL SO VSS VSS sg13_lv_nmos w=0.15u l=1.0u ng=1
 
 * read latch, RDATA = Q, open while LE is high
 XILE  LE LEB VDD VSS inv
+* RDATA drives one write-column pass gate and one word-mux NAND, so the
+* minimum inverter serves
 XLAT  SO LE LEB RDATA VDD VSS latchn wn=0.3u wp=0.6u
 .ends read_column

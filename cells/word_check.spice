@@ -9,7 +9,8 @@
 + CS0 CS1 CS2 CS3 DIN0 DIN1 DIN2 DIN3 LE DOUT0 DOUT1 DOUT2 DOUT3 DONE VDD VSS
 
 * word mux, static NAND-NAND so no node floats when no CS is high
-* bit b of word w is column 4b + w
+* bit b of word w is column 4b + w; the NAND2s are minimum to keep the
+* RDATA load small, and the NAND4 pull-down is doubled for its four-high stack
 XM00  RDATA0  CS0 K00 VDD VSS nand2 wn=0.3u wp=0.3u
 XM01  RDATA1  CS1 K01 VDD VSS nand2 wn=0.3u wp=0.3u
 XM02  RDATA2  CS2 K02 VDD VSS nand2 wn=0.3u wp=0.3u

@@ -6,6 +6,7 @@
 .subckt write_timer CLK RD WR FIRST DONE RE PRE_B WDRV WEN HI VDD VSS
 
 * clock buffers
+* CLKI drives three delay stages and two NAND3s, so it is twice the minimum
 XC1   CLK  CLKB VDD VSS inv
 XC2   CLKB CLKI VDD VSS inv wn=0.6u wp=1.2u
 
@@ -17,12 +18,14 @@ XR1   CLKI R1  VDD VSS nstage length=1u capw=1.5u capl=1.5u
 XR2   R1   CLKD VDD VSS inv
 
 * read enable and precharge
-* RE drives 16 RWL gates, 16 read latches and the word latches, about 80 fF
+* RE drives 16 RWL gates, 16 read latches and the word latches, about 80 fF;
+* the chain tapers by about three a stage, near the FO4 optimum (delay, fo4 rows)
 XRA   CLKI CLKD RD REN VDD VSS nand3
 XRB   REN  RE1 VDD VSS inv wn=0.6u wp=1.2u
 XRC   RE1  RE2 VDD VSS inv wn=0.9u wp=1.8u
 XRD   RE2  RE  VDD VSS inv wn=2.4u wp=4.8u
-* PRE_B low from CLK rise to RE rise, onto 16 precharge gates
+* PRE_B low from CLK rise to RE rise, onto 16 precharge gates and wire, about
+* 40 fF, so two stages after the NAND3
 XPA   CLKI R1 RD PRN VDD VSS nand3
 XPB   PRN  PR1 VDD VSS inv wn=0.6u wp=1.2u
 XPC   PR1  PRE_B VDD VSS inv wn=1.2u wp=2.4u
@@ -39,6 +42,7 @@ XH1   CLKI H1 VDD VSS nstage length=1u capw=1.1u capl=1.1u
 XH2   H1 H1B VDD VSS inv
 XH3   H1B H1T VDD VSS inv
 XH4   W H1T WDN VDD VSS nand2
+* WDRV loads 16 write columns and the wire, about 85 fF, tapered as RE
 XH5   WDN WD1 VDD VSS inv wn=0.6u wp=1.2u
 XH6   WD1 WD2 VDD VSS inv wn=0.9u wp=1.8u
 XH7   WD2 WDRV VDD VSS inv wn=2.4u wp=4.8u
@@ -58,12 +62,14 @@ XS2   S1 SE VDD VSS inv
 XS5   FIRST SE SX VDD VSS nand2
 
 * WEN, full phase unless FIRST
+* WEN loads 16 word-line drivers and the wire, about 85 fF, tapered as RE
 XW1   W E1B CLKB SX WEN0 VDD VSS nand4
 XW2   WEN0 WE1 VDD VSS inv wn=0.6u wp=1.2u
 XW3   WE1 WE2 VDD VSS inv wn=0.9u wp=1.8u
 XW4   WE2 WEN VDD VSS inv wn=2.4u wp=4.8u
 
 * HI, VDD rail from the second write cycle on
+* HI loads 16 drivers, about 45 fF, and has the whole read phase to settle
 XI1   FIRST HI0 VDD VSS inv
 XI2   HI0 HI1 VDD VSS inv wn=0.6u wp=1.2u
 XI3   HI1 HI VDD VSS inv wn=1.2u wp=2.4u
