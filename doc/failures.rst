@@ -48,3 +48,51 @@ run at tt took about 0.2 s per accepted point, three times that, because each
 point needs two to three Newton iterations and the operating point with the
 array's 512 initial conditions took 330 iterations. KLU cut the whole run by a
 third, and the decks now use it.
+
+6. Write drivers released before the word line fell
+---------------------------------------------------
+
+The first write_mc run at tt showed the cell written back to 0 at the end of
+the fourth pulse of a write to 1. The bench changed DIN 0.3 ns after CLK rise,
+as the controller may, while WWL fell only 1.15 ns after CLK rise, and the
+WDRV hold of about 0.4 ns had already let the data through. In the macro the
+controller never changes DIN after a pulse (the next cycle repeats the write
+or verifies it), so the bench was wrong to change it there, and it now has the
+controller's verify cycle with WR low. The hold was still shorter than the
+word line's fall, against the plan's rule that WDRV covers WEN on both edges,
+so its stage load went from 1 um to 1.1 um square with L from 0.5 um to 1 um.
+
+7. Measurement messages read as tool errors
+-------------------------------------------
+
+The post script listed each read mismatch or failed write on a line that began
+with ``error:``. The sign-off tool takes such a line as a broken script, so a
+bench with a real miss reported no figure at all instead of a non-zero error
+count. The lines now begin with ``miss:``.
+
+8. Deck measures that failed in the control block
+-------------------------------------------------
+
+The power deck first computed its figure with a ``.meas ... param`` line,
+which ngspice evaluated a second time after ``write`` and then reported as
+failed. The leakage deck compared values with ``<`` and ``>``, which the
+control language takes as redirection. Both decks now measure with ``meas``
+inside the control block and compare with ``lt`` and ``gt``.
+
+9. A weaker write driver that still wrote
+-----------------------------------------
+
+The planted fault was first a write-column pull-down drawn ten times too
+long, then at 0.15/1 um and 0.15/13 um. Each still wrote the cell, in the
+first pulse or in the VDD pulse after it, because the VDD pulse and the
+opposite bit line carry the write, and the smoke bench writes only 0 to 1,
+which the faulty pull-down never serves. The fault now slows the VDD pull-up
+of the word-line driver (``l=13u`` for ``l=0.13u``), so the write whose first
+pulse the bench starves cannot be finished and raises wfail.
+
+10. t_short under 2 ns at the fastest point
+-------------------------------------------
+
+write_mc at ff, 0.95 V, 0 C gave t_short = 1.95 ns, under the 2 ns of the edge
+budget. The short-pulse stage load went from 1.9 um to 2 um square, which
+gives 2.10 ns there and 4.57 ns at ss_cold, inside its 5 ns.

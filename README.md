@@ -115,9 +115,11 @@ results are given in the table below.
 | write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | `signoff sim signoff/sram256.toml write_mc --corner ss_cold` |
 | first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same run |
 | standby_leakage | <= 2 uA | 0.99 uA | ff_hot | `signoff sim signoff/sram256.toml leakage --corner ff_hot` |
-| active_power | <= 100 uW | POWER | tt | `signoff sim signoff/sram256.toml power --corner tt` |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | PATTERN | all five | `signoff sim signoff/sram256.toml pattern --corner C` |
-| halfselect_mismatch (200 samples) | 0 flips | HALFSELECT | ff_hot | `signoff sim signoff/sram256.toml halfselect_mc --corner ff_hot` |
+| active_power | <= 100 uW | 58.7 uW | tt | `signoff sim signoff/sram256.toml power --corner tt` |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | each of the five | `signoff sim signoff/sram256.toml pattern --corner C` |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2, 0.87 V or more | each of the five | same runs |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0 | each of the five | same runs |
+| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.934 V | ff_hot | `signoff sim signoff/sram256.toml halfselect_mc --corner ff_hot` |
 
 The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
 gives the figures in the table below (`signoff sim signoff/sram256.toml write_mc --corner C
@@ -143,8 +145,9 @@ each value 0.99 uA, which is the figure judged.
 
 ## 5. Simulation cost
 
-The smoke bench at tt took 5,521 accepted points and 499 s of analysis (`signoff sim ... smoke
---corner tt`). The pattern bench at tt took PATTERN_COST. One write_mc sample takes about 7 s and one
+The macro has 3,620 devices. The smoke bench at tt took 5,521 accepted points and 499 s of ngspice
+analysis time, run alone (`signoff sim ... smoke --corner tt`). The pattern bench at tt took 27,678
+points and 2,784 s, with ten pattern runs sharing eight cores. One write_mc sample takes about 7 s and one
 halfselect_mc sample about 23 s. The whole `signoff run` takes CI_TIME of wall time on 8 cores, which
 misses the 30-minute aim because the pattern alone runs at six points (five corners and the
 low-supply stretch).
