@@ -43,8 +43,8 @@ The findings of the first review are listed in the table below.
      - ``sizing/write_margin.py``; write_mc without mismatch at all five
        corners (recorded in the README); write_mc with 200 samples at
        ss_cold (row write_mismatch); the model bench at sf_cold.
-     - yes, but the model bench and the 200-sample run at sf_cold are not
-       built or run yet
+     - yes, and the 200-sample crossing run at sf_cold was run once (1 to 2
+       write cycles); the model bench is not built yet
    * - DR-3
      - CI cost under-counted; a 10 ps print step alone would take hours.
      - serious
@@ -72,8 +72,9 @@ The findings of the first review are listed in the table below.
      - minor
      - The RE line is sized for at least 1.5 ns at ff, 0.95 V, 0 C, and the
        input window is 0.1 to 0.8 ns.
-     - A crossing run of smoke at ff, 0.95 V, 0 C.
-     - not run yet
+     - A crossing run of smoke at ff, 0.95 V, 0 C, and the read bench there,
+       which gives RE 1.83 ns after CLK.
+     - run once outside CI, met
    * - DR-6
      - A failed write looked like a four-pulse write and passed.
      - minor

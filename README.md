@@ -83,7 +83,10 @@ this order. They are described in the table below.
 | VDD, VSS | supply | | 0.86 to 0.95 V |
 | VWWL_LOW | supply | | underdrive rail, VDD - 0.15 V, from the bench |
 
-The controller inputs settle 0.1 to 0.8 ns after CLK rise. A write of N write cycles takes N + 1
+The controller's outputs must settle at the macro's inputs 0.1 to 0.8 ns after the external CLK rise
+at every corner, clock-tree delay included, and the flow that hardens the controller must constrain
+them so. RE opens the read path a fixed delay after CLK, so a later ROW would read the old row and
+write its data back into the half-selected cells. A write of N write cycles takes N + 1
 clock cycles, because the read that confirms a pulse comes in the next cycle. The cycles are given
 in the table below.
 
@@ -136,8 +139,20 @@ gives the figures in the table below (`signoff sim signoff/sram256.toml write_mc
 | ff, 0.95 V, 0 C | 0.20 ns | 2.10 ns | 1.05 ns |
 
 RE rises 1.83 ns after CLK at ff, 0.95 V, 0 C and 4.02 ns after it at ss_cold (read bench, schematic),
-so DOUT and DONE are held for at least 1.8 ns after CLK rise. The underdriven word line is within
+so DOUT and DONE are held for at least 1.8 ns after CLK rise, and RE rises at least 1.0 ns after the
+latest address edge that the input window allows. The underdriven word line is within
 0.01 mV of VWWL_LOW half-way through t_short at ss_cold (write_mc bench).
+
+The crossings of the specification's range were run once outside CI, each with `signoff sim` on the
+schematic. Their results are given in the table below.
+
+| run | corner | result |
+|---|---|---|
+| smoke | ff, 0.95 V, 0 C (`--corner ff_hot --at temp=0`) | 0 errors, retry in 2 write cycles |
+| smoke | ff_hot at 0.86 V (`--at vdd=0.86`) | 0 errors, retry in 2 write cycles |
+| write_mc, 200 samples | sf_cold | 1 to 2 write cycles, 95% in the first |
+| halfselect_mc, 200 samples | fs_hot | 0 flips in 199 samples; sample 100 stopped with ngspice's 'timestep too small' and gave 0 flips when rerun by hand with reltol = 1e-4 |
+| pattern at 0.81 V and 25 MHz | each of the five | 0 errors |
 
 The leakage bench holds three macros in standby after a read of a 1 and an idle cycle. At ff_hot
 (schematic) the all-0 array draws 0.83 uA, the all-1 array 0.92 uA and the array with eight rows of
@@ -148,7 +163,7 @@ each value 0.99 uA, which is the figure judged.
 The macro has 3,620 devices. The smoke bench at tt took 5,521 accepted points and 499 s of ngspice
 analysis time, run alone (`signoff sim ... smoke --corner tt`). The pattern bench at tt took 27,678
 points and 2,784 s, with ten pattern runs sharing eight cores. One write_mc sample takes about 7 s and one
-halfselect_mc sample about 23 s. The whole `signoff run` takes CI_TIME of wall time on 8 cores, which
+halfselect_mc sample about 18 to 25 s. The whole `signoff run` takes CI_TIME of wall time on 8 cores, which
 misses the 30-minute aim because the pattern alone runs at six points (five corners and the
 low-supply stretch).
 
