@@ -96,3 +96,12 @@ pulse the bench starves cannot be finished and raises wfail.
 write_mc at ff, 0.95 V, 0 C gave t_short = 1.95 ns, under the 2 ns of the edge
 budget. The short-pulse stage load went from 1.9 um to 2 um square, which
 gives 2.10 ns there and 4.57 ns at ss_cold, inside its 5 ns.
+
+11. Time step too small in one half-select sample
+-------------------------------------------------
+
+In the halfselect_mc crossing run at fs_hot, sample 100 of 200 stopped at CLK
+fall with ngspice's 'timestep too small' on the clock node. The same deck with
+reltol = 1e-4 ran through and gave no flip. The tighter tolerance costs about
+half again the CPU time of each sample, so the deck keeps the default and the
+case stands in the list of open items.
