@@ -6,35 +6,13 @@ included, through adaptive write word-line (WWL) pulse width and voltage modulat
 cycle gives a short WWL pulse at the underdrive rail VWWL_LOW (VDD - 150 mV). A cell that has not
 flipped gets a WWL pulse at VDD for the whole write phase in the next cycle, at most four pulses in
 all. The half-selected columns of the row are written back with their own read-out, so a
-half-selected cell is never disturbed. The macro works from 0.86 to 0.95 V and 0 to 85 C at 50 MHz.
+half-selected cell is rewritten with its own value. The macro works from 0.86 to 0.95 V and 0 to 85 C at 50 MHz.
 
 The circuits are hand-written SPICE sized from gm/ID, delay, off-current and write-margin tables that
 numpy scripts build from ngspice sweeps. The write-cycle controller is synthesisable SystemVerilog and
 runs inside ngspice through d_cosim and Verilator.
 
-## 1. Quick start
-
-On a fresh machine of this kind (ngspice 45, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` and the
-`signoff` command come with the machine image), the first command installs the Python packages,
-builds the co-simulated controller and runs `signoff run` on every configuration in `signoff/`. The
-second runs the tests.
-
-```
-make setup all
-make test
-```
-
-`signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-list of open items, `signoff/pending`, which CI prints on every run. This first cut ends `SIGNOFF OPEN`.
-
-One bench at one corner, while designing:
-
-```
-make sim BENCH=smoke CORNER=tt
-```
-
-## 2. Block diagram
+## 1. Block diagram
 
 The macro top `sram256` only wires the blocks below. The controller is not part of the macro.
 
@@ -64,7 +42,85 @@ The blocks and their device counts are listed in the table below. Each is one fi
 | write_timer | 1 | 94 | RE delay, precharge pulse, WDRV, WEN with t_short, HI |
 | sram256 | 1 | 3,620 | the macro |
 
-## 3. Pins and operation
+## 2. Results
+
+Every figure below is from the schematic, with estimated wire loads, simulated by `signoff sim` on
+one bench at one corner (section 3 gives the command). None is from an extracted layout, since the
+array is not drawn yet. The results are given in the table below.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| function_typical (smoke.errors) | 0 | 0 | tt | smoke bench |
+| retry_typical (write cycles of the starved write) | 2 | 2 | tt | same bench run |
+| retry_typical_vdd_pulse | >= 0.84 V | 0.90 V | tt | same bench run |
+| read_access | <= 10 ns | 1.66 ns | ss_cold | read bench |
+| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | write_mc bench |
+| first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same bench run |
+| standby_leakage | <= 2 uA | 0.99 uA | ff_hot | leakage bench |
+| active_power | <= 100 uW | 58.7 uW | tt | power bench |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | each of the five | pattern bench |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2, 0.87 V or more | each of the five | same bench runs |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0 | each of the five | same bench runs |
+| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.934 V | ff_hot | halfselect_mc bench |
+
+The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
+without mismatch (`--samples 0`, schematic) gives the figures in the table below. The last corner is
+a crossing of the specification's range, taken as ff_hot with temp = 0.
+
+| corner | first-cycle write time | t_short | half of t_short |
+|---|---:|---:|---:|
+| tt | 0.38 ns | 3.15 ns | 1.58 ns |
+| ss_cold | 1.16 ns | 4.57 ns | 2.29 ns |
+| ff_hot | 0.18 ns | 2.48 ns | 1.24 ns |
+| sf_cold | 0.76 ns | 3.56 ns | 1.78 ns |
+| fs_hot | 0.25 ns | 3.05 ns | 1.53 ns |
+| ff, 0.95 V, 0 C | 0.20 ns | 2.10 ns | 1.05 ns |
+
+RE rises 1.83 ns after CLK at ff, 0.95 V, 0 C and 4.02 ns after it at ss_cold (read bench, schematic),
+so DOUT and DONE are held for at least 1.8 ns after CLK rise, and RE rises at least 1.0 ns after the
+latest address edge that the input window allows. The underdriven word line is within
+0.01 mV of VWWL_LOW half-way through t_short at ss_cold (write_mc bench).
+
+The crossings of the specification's range were run once outside CI, each with `signoff sim` on the
+schematic. Their results are given in the table below.
+
+| run | corner | result |
+|---|---|---|
+| smoke | ff, 0.95 V, 0 C (ff_hot with temp = 0) | 0 errors, retry in 2 write cycles |
+| smoke | ff_hot with vdd = 0.86 | 0 errors, retry in 2 write cycles |
+| write_mc, 200 samples | sf_cold | 1 to 2 write cycles, 95% in the first |
+| halfselect_mc, 200 samples | fs_hot | 0 flips in 199 samples; sample 100 stopped with ngspice's 'timestep too small' and gave 0 flips when rerun by hand with reltol = 1e-4 |
+| pattern at 0.81 V and 25 MHz | each of the five | 0 errors |
+
+The leakage bench holds three macros in standby after a read of a 1 and an idle cycle. At ff_hot
+(schematic) the all-0 array draws 0.83 uA, the all-1 array 0.92 uA and the array with eight rows of
+each value 0.99 uA, which is the figure judged.
+
+## 3. Quick start
+
+On a fresh machine of this kind (ngspice 45, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` and the
+`signoff` command come with the machine image), the first command installs the Python packages,
+builds the co-simulated controller and runs `signoff run` on every configuration in `signoff/`. The
+second runs the tests.
+
+```
+make setup all
+make test
+```
+
+`signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+list of open items, `signoff/pending`, which CI prints on every run. This first cut ends `SIGNOFF OPEN`.
+
+One bench at one corner, as the figures of section 2 were made, with `--samples 0` for a mismatch
+bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the crossings:
+
+```
+make sim BENCH=smoke CORNER=tt
+signoff sim signoff/sram256.toml write_mc --corner ss_cold --samples 0
+```
+
+## 4. Pins and operation
 
 The macro's pins are `CLK RD WR FIRST ROW0..3 WSEL0..3 DIN0..3 DOUT0..3 DONE VDD VWWL_LOW VSS`, in
 this order. They are described in the table below.
@@ -103,65 +159,11 @@ The controller `sram_ctrl` (`rtl/sram_ctrl.sv`) registers a request, drives the 
 rdata, wfail and the write-cycle count. A write whose cell has not flipped after four pulses raises
 wfail and is reported as five write cycles.
 
-## 4. Results
-
-Every figure below is from the schematic, with estimated wire loads, simulated by `signoff sim` on
-one bench at one corner. None is from an extracted layout, since the array is not drawn yet. The
-results are given in the table below.
-
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| function_typical (smoke.errors) | 0 | 0 | tt | `signoff sim signoff/sram256.toml smoke --corner tt` |
-| retry_typical (write cycles of the starved write) | 2 | 2 | tt | same run |
-| retry_typical_vdd_pulse | >= 0.84 V | 0.91 V | tt | same run |
-| read_access | <= 10 ns | 1.66 ns | ss_cold | `signoff sim signoff/sram256.toml read --corner ss_cold` |
-| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | `signoff sim signoff/sram256.toml write_mc --corner ss_cold` |
-| first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same run |
-| standby_leakage | <= 2 uA | 0.99 uA | ff_hot | `signoff sim signoff/sram256.toml leakage --corner ff_hot` |
-| active_power | <= 100 uW | 58.7 uW | tt | `signoff sim signoff/sram256.toml power --corner tt` |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | each of the five | `signoff sim signoff/sram256.toml pattern --corner C` |
-| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2, 0.87 V or more | each of the five | same runs |
-| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0 | each of the five | same runs |
-| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.934 V | ff_hot | `signoff sim signoff/sram256.toml halfselect_mc --corner ff_hot` |
-
-The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
-gives the figures in the table below (`signoff sim signoff/sram256.toml write_mc --corner C
---samples 0`, schematic). The last corner is a crossing of the specification's range, taken with
-`--at temp=0` on ff_hot.
-
-| corner | first-cycle write time | t_short | half of t_short |
-|---|---:|---:|---:|
-| tt | 0.38 ns | 3.15 ns | 1.58 ns |
-| ss_cold | 1.16 ns | 4.57 ns | 2.29 ns |
-| ff_hot | 0.18 ns | 2.48 ns | 1.24 ns |
-| sf_cold | 0.76 ns | 3.56 ns | 1.78 ns |
-| fs_hot | 0.25 ns | 3.05 ns | 1.53 ns |
-| ff, 0.95 V, 0 C | 0.20 ns | 2.10 ns | 1.05 ns |
-
-RE rises 1.83 ns after CLK at ff, 0.95 V, 0 C and 4.02 ns after it at ss_cold (read bench, schematic),
-so DOUT and DONE are held for at least 1.8 ns after CLK rise, and RE rises at least 1.0 ns after the
-latest address edge that the input window allows. The underdriven word line is within
-0.01 mV of VWWL_LOW half-way through t_short at ss_cold (write_mc bench).
-
-The crossings of the specification's range were run once outside CI, each with `signoff sim` on the
-schematic. Their results are given in the table below.
-
-| run | corner | result |
-|---|---|---|
-| smoke | ff, 0.95 V, 0 C (`--corner ff_hot --at temp=0`) | 0 errors, retry in 2 write cycles |
-| smoke | ff_hot at 0.86 V (`--at vdd=0.86`) | 0 errors, retry in 2 write cycles |
-| write_mc, 200 samples | sf_cold | 1 to 2 write cycles, 95% in the first |
-| halfselect_mc, 200 samples | fs_hot | 0 flips in 199 samples; sample 100 stopped with ngspice's 'timestep too small' and gave 0 flips when rerun by hand with reltol = 1e-4 |
-| pattern at 0.81 V and 25 MHz | each of the five | 0 errors |
-
-The leakage bench holds three macros in standby after a read of a 1 and an idle cycle. At ff_hot
-(schematic) the all-0 array draws 0.83 uA, the all-1 array 0.92 uA and the array with eight rows of
-each value 0.99 uA, which is the figure judged.
-
 ## 5. Simulation cost
 
-The macro has 3,620 devices. The smoke bench at tt took 5,521 accepted points and 499 s of ngspice
-analysis time, run alone (`signoff sim ... smoke --corner tt`). The pattern bench at tt took 27,678
+The macro has 3,620 devices. The smoke bench at tt took 5,631 accepted points and 825 s of ngspice
+analysis time while three other smoke runs shared the cores; run alone, before the last change to the
+timer, it took 5,521 points and 499 s. The pattern bench at tt took 27,678
 points and 2,784 s, with ten pattern runs sharing eight cores. One write_mc sample takes about 7 s and one
 halfselect_mc sample about 18 to 25 s. The whole `signoff run` takes CI_TIME of wall time on 8 cores, which
 misses the 30-minute aim because the pattern alone runs at six points (five corners and the
