@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, and again
-later from the specification and the plan alone. Each finding below gives the
+The plan of the macro was read for faults twice, from the specification and
+the plan alone: once before any circuit was drawn and once while the first
+circuit was built. Each finding below gives the
 failing case, its severity, the fix taken into the design and the test or run
 that covers it. The last column says whether that test exists in this tree
 now. No limit of the specification was eased for any fix.
@@ -10,7 +11,7 @@ now. No limit of the specification was eased for any fix.
 1. Findings on the plan
 -----------------------
 
-The findings of the first review are listed in the table below.
+The findings of the first reading are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -85,10 +86,10 @@ The findings of the first review are listed in the table below.
        function_typical.
      - yes
 
-2. Findings of the second review
---------------------------------
+2. Findings of the second reading
+---------------------------------
 
-The second review worked cases through the plan without simulation. Each case
+The second reading worked cases through the plan without simulation. Each case
 was then run on the shortest bench that shows it, where the part exists.
 
 .. list-table::
