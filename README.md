@@ -162,12 +162,14 @@ wfail and is reported as five write cycles.
 ## 5. Simulation cost
 
 The macro has 3,620 devices. The smoke bench at tt took 5,631 accepted points and 825 s of ngspice
-analysis time while three other smoke runs shared the cores; run alone, before the last change to the
-timer, it took 5,521 points and 499 s. The pattern bench at tt took 27,678
-points and 2,784 s, with ten pattern runs sharing eight cores. One write_mc sample takes about 7 s and one
-halfselect_mc sample about 18 to 25 s. The whole `signoff run` takes CI_TIME of wall time on 8 cores, which
-misses the 30-minute aim because the pattern alone runs at six points (five corners and the
-low-supply stretch).
+analysis time while three other smoke runs shared the cores. Run alone, before the last change to the
+timer, it took 5,521 points and 499 s. The pattern bench at tt took 27,678 points and 2,784 s, with
+ten pattern runs sharing eight cores. One write_mc sample takes about 7 s and one halfselect_mc sample
+18 to 25 s.
+
+The whole `signoff run` took 4,870 s (81 minutes) of wall time on 8 cores in CI on a clean clone,
+which misses the 30-minute aim. The five pattern runs take about 31 minutes side by side. The tool
+then runs the low-supply stretch pattern, whose cycle is twice as long, alone for about 50 minutes.
 
 ## 6. Layout of the repository
 
