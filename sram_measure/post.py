@@ -24,10 +24,7 @@ FIRST_EDGE = 10e-9
 
 
 def load(bench: str, program: str | None):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise RawFileError("SIGNOFF_DIR is not set, so there is no run folder to read")
-    raw = read_raw(Path(folder) / f"{bench}.raw")
+    raw = read_raw(run_folder() / f"{bench}.raw")
     operations = read_program(program or PROGRAMS / f"{bench}.txt")
     return raw, count_operations(operations)
 
