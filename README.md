@@ -161,11 +161,10 @@ wfail and is reported as five write cycles.
 
 ## 5. Simulation cost
 
-The macro has 3,620 devices. The smoke bench at tt took 5,631 accepted points and 825 s of ngspice
-analysis time while three other smoke runs shared the cores. Run alone, before the last change to the
-timer, it took 5,521 points and 499 s. The pattern bench at tt took 27,678 points and 2,784 s, with
-ten pattern runs sharing eight cores. One write_mc sample takes about 7 s and one halfselect_mc sample
-18 to 25 s.
+The macro has 3,620 devices. In the CI run of `signoff run` on a clean clone, the smoke bench at tt
+took 5,631 accepted points and 444 s of ngspice analysis time, and the pattern bench at tt 27,852
+points and 2,077 s. One write_mc sample at ss_cold took 5.5 s and one halfselect_mc sample at ff_hot
+18.5 s.
 
 The whole `signoff run` took 4,870 s (81 minutes) of wall time on 8 cores in CI on a clean clone,
 which misses the 30-minute aim. The five pattern runs take about 31 minutes side by side. The tool
