@@ -55,8 +55,8 @@ XE2   E1 E1B VDD VSS inv
 
 * short pulse end, t_short after WEN start
 * one NMOS-limited stage, L = 1 um on 2 x 2 um, so the pulse lengthens with
-* slow NMOS (delay, nmos_limited rows). WEN is then 3.6 ns at sf_cold, 4.6 ns
-* at ss_cold and 2.1 ns at ff, 0.95 V, 0 C (write_mc bench)
+* slow NMOS (delay, nmos_limited rows). The short WEN pulse is 3.6 ns at
+* sf_cold, 4.6 ns at ss_cold and 2.1 ns at ff, 0.95 V, 0 C (write_mc bench)
 XS1   E1B S1 VDD VSS nstage length=1u capw=2.0u capl=2.0u
 XS2   S1 SE VDD VSS inv
 XS5   FIRST SE SX VDD VSS nand2

@@ -106,8 +106,10 @@ def block_figures(bench: str, raw) -> dict[str, float]:
         cycles = max(up.pulses, down.pulses)
         t_short = pulse_width(time, raw["v(wen)"], FIRST_EDGE + PERIOD / 2, FIRST_EDGE + PERIOD, vdd)
         # how far the underdriven word line still is from its rail half-way through t_short
-        rise = crossings(time, wwl, vdd / 4, "rising")[0]
-        shortfall = values_at(time, raw["v(vwwl_low)"] - wwl, rise + t_short / 2)[0]
+        rises = crossings(time, wwl, vdd / 4, "rising")
+        if rises.size == 0:
+            raise BlockError("the word line never rises")
+        shortfall = values_at(time, raw["v(vwwl_low)"] - wwl, rises[0] + t_short / 2)[0]
         figures = {"write_cycles": float(cycles), "first_cycle": float(cycles == 1),
                    "t_short_ns": t_short * 1e9, "wwl_shortfall_mv": shortfall * 1e3}
         # a write time only where both directions were written
