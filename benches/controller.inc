@@ -34,7 +34,7 @@ a_cosim [d_prog1 d_prog0 d_done d_dout3 d_dout2 d_dout1 d_dout0 d_rst_n d_clk]
 +  d_first d_wr d_rd d_din3 d_din2 d_din1 d_din0
 +  d_wsel3 d_wsel2 d_wsel1 d_wsel0 d_row3 d_row2 d_row1 d_row0] sram256_cosim
 
-.model sram256_cosim d_cosim simulation="$ROOT/build/cosim/sram256_cosim.so" delay=200p
+.model sram256_cosim d_cosim simulation="$ROOT/build/cosim/sram256_cosim.so" delay={cosim_delay}
 
 * ------------------------------------------------------------------------------
 * Outputs

@@ -14,6 +14,9 @@ RCLK   clk_source clk 200
 VRESET rst_n 0 PWL(0 0 {1.25*period} 0 {1.25*period+0.1n} {vdd})
 
 * controller, outputs settle about 0.3 ns after CLK rise
+* A crossing run sets cosim_delay to move the controller's edges to the late
+* end of the input window (0.8 ns after CLK).
+.param cosim_delay=200p
 XCTRL  clk rst_n prog0 prog1 dout0 dout1 dout2 dout3 done
 + c_row0 c_row1 c_row2 c_row3 c_wsel0 c_wsel1 c_wsel2 c_wsel3 c_din0 c_din1 c_din2 c_din3 c_rd c_wr c_first
 + m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_wdata0 m_wdata1 m_wdata2 m_wdata3

@@ -46,6 +46,46 @@ def read_access(time, signals: Mapping[str, np.ndarray], word_line: str, outputs
 
 
 # ------------------------------------------------------------------------------
+# Input window against RE
+# ------------------------------------------------------------------------------
+
+@dataclass
+class InputMargin:
+    margin: float
+    re_delay: float
+    pin: str
+
+
+def input_margin(time, clock, read_enable, pins: Mapping[str, np.ndarray], vdd: float) -> InputMargin:
+    """Least time from the last input edge after a CLK rise to the RE rise of that cycle.
+
+    Also gives the least delay from CLK rise to RE rise, which is how long DOUT
+    and DONE hold their old values, and the pin whose edge came last.
+    """
+    clock_rises = crossings(time, clock, vdd / 2, "rising")
+    enable_rises = crossings(time, read_enable, vdd / 2, "rising")
+    margins, delays = {}, {}
+    for number, start in enumerate(clock_rises):
+        later = enable_rises[enable_rises >= start]
+        if later.size == 0:
+            continue
+        enable = later[0]
+        delays[f"cycle{number}"] = enable - start
+        for name, signal in pins.items():
+            edges = crossings(time, signal, vdd / 2)
+            edges = edges[(edges >= start) & (edges < enable)]
+            if edges.size:
+                margins[f"{name} cycle{number}"] = enable - edges[-1]
+    if not delays:
+        raise BlockError("RE never rises after a CLK rise")
+    if not margins:
+        raise BlockError("no input pin changes between a CLK rise and its RE rise")
+    pin, margin = smallest(margins)
+    _, re_delay = smallest(delays)
+    return InputMargin(margin, re_delay, pin.split()[0])
+
+
+# ------------------------------------------------------------------------------
 # Write cycles of one cell
 # ------------------------------------------------------------------------------
 

@@ -12,7 +12,7 @@ from .rawfile import RawFileError, read_raw
 from .transactions import (ProgramError, TransactionError, check_transactions, count_operations,
                            measure_retry, read_program)
 from .waves import WaveError, crossings, delay, values_at
-from .blocks import BlockError, halfselect, pulse_width, read_access, supply, write_cycles
+from .blocks import BlockError, halfselect, input_margin, pulse_width, read_access, supply, write_cycles
 from .worst import WorstCaseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,8 @@ BENCHES = ("pattern", "smoke", "power")
 BLOCK_BENCHES = ("read", "write_mc", "halfselect_mc")
 PERIOD = 20e-9
 FIRST_EDGE = 10e-9
+INPUT_PINS = (*(f"row{bit}" for bit in range(4)), *(f"wsel{bit}" for bit in range(4)),
+              *(f"din{bit}" for bit in range(4)), "rd", "wr", "first")
 
 
 def load(bench: str, program: str | None):
@@ -41,6 +43,7 @@ def main(argv: list[str] | None = None) -> int:
     for bench in BENCHES:
         command = commands.add_parser(bench, help=f"transactions of {bench}.raw against {bench}.txt")
         command.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
+        command.add_argument("--timing", action="store_true", help="also the input margin before RE rise")
     for bench in BLOCK_BENCHES:
         commands.add_parser(bench, help=f"figures of {bench}.raw")
     retry = commands.add_parser("retry", help="transactions plus the pulses of one retried write")
@@ -48,6 +51,7 @@ def main(argv: list[str] | None = None) -> int:
     retry.add_argument("--write", type=int, required=True, help="index among the program's writes, 0 first")
     retry.add_argument("--wwl", nargs="+", required=True, help="WWL nodes, for example v(xdut.xwwl5.wwl)")
     retry.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
+    retry.add_argument("--timing", action="store_true", help="also the input margin before RE rise")
     arguments = parser.parse_args(argv)
 
     bench = arguments.bench if arguments.command == "retry" else arguments.command
@@ -65,7 +69,9 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "retry":
             retried = measure_retry(raw.time, raw, arguments.write, [node.lower() for node in arguments.wwl])
             show({"retry_write_cycles": retried.write_cycles, "retry_wwl_peak_v": retried.wwl_peak_v})
-    except (RawFileError, ProgramError, TransactionError, WaveError) as error:
+        if arguments.timing:
+            show(timing_figures(raw))
+    except (RawFileError, ProgramError, TransactionError, WaveError, BlockError, KeyError) as error:
         print(f"sram_measure.post {bench}: {error}", file=sys.stderr)
         return 1
     return 0
@@ -87,6 +93,14 @@ def accounting(log: Path) -> dict[str, float]:
         if key:
             figures[key] = float(value)
     return figures
+
+
+def timing_figures(raw) -> dict[str, float]:
+    """Margin of the last macro input edge before RE rise, and the RE delay that holds DOUT and DONE."""
+    vdd = supply(raw)
+    pins = {name: raw[f"v({name})"] for name in INPUT_PINS}
+    found = input_margin(raw.time, raw["v(clk)"], raw["v(xdut.re)"], pins, vdd)
+    return {"re_margin_ns": found.margin * 1e9, "re_delay_ns": found.re_delay * 1e9}
 
 
 def block_figures(bench: str, raw) -> dict[str, float]:

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sram_measure.blocks import BlockError, halfselect, pulse_width, read_access, write_cycles
+from sram_measure.blocks import BlockError, halfselect, input_margin, pulse_width, read_access, write_cycles
 from sram_measure.post import accounting
 
 VDD = 0.9
@@ -91,3 +91,50 @@ def test_accounting_reads_rusage_lines(tmp_path):
     assert accounting(log) == {"points": 3175.0, "analysis_seconds": 54.98}
     with pytest.raises(FileNotFoundError):
         accounting(tmp_path / "missing.log")
+
+
+# ------------------------------------------------------------------------------
+# Input margin before RE rise
+# ------------------------------------------------------------------------------
+
+def clocked(rises, offset, width=5e-9):
+    return sum(ramp(rise + offset) - ramp(rise + offset + width) for rise in rises)
+
+
+def test_input_margin_takes_the_latest_pin_in_both_orders():
+    clock = clocked([10e-9, 30e-9], 0, 10e-9)
+    enable = clocked([10e-9, 30e-9], 2e-9)
+    early, late = ramp(10.3e-9), ramp(30.8e-9)
+    for pins in ({"row0": early, "wsel1": late}, {"wsel1": late, "row0": early}):
+        found = input_margin(TIME, clock, enable, pins, VDD)
+        assert found.margin == pytest.approx(1.2e-9, abs=1e-12)
+        assert found.pin == "wsel1"
+        assert found.re_delay == pytest.approx(2e-9, abs=1e-12)
+
+
+def test_input_margin_gives_the_shortest_re_delay():
+    clock = clocked([10e-9, 30e-9], 0, 10e-9)
+    enable = ramp(12.5e-9) - ramp(17e-9) + ramp(31.8e-9) - ramp(37e-9)
+    found = input_margin(TIME, clock, enable, {"rd": ramp(10.3e-9)}, VDD)
+    assert found.re_delay == pytest.approx(1.8e-9, abs=1e-12)
+    assert found.margin == pytest.approx(2.2e-9, abs=1e-12)
+
+
+def test_input_margin_ignores_edges_after_re():
+    clock = clocked([10e-9], 0, 10e-9)
+    enable = clocked([10e-9], 2e-9)
+    found = input_margin(TIME, clock, enable, {"din0": ramp(10.5e-9), "din1": ramp(14e-9)}, VDD)
+    assert found.margin == pytest.approx(1.5e-9, abs=1e-12)
+
+
+def test_input_margin_without_re_fails():
+    clock = clocked([10e-9], 0, 10e-9)
+    with pytest.raises(BlockError):
+        input_margin(TIME, clock, np.zeros_like(TIME), {"rd": ramp(10.3e-9)}, VDD)
+
+
+def test_input_margin_without_input_edges_fails():
+    clock = clocked([10e-9], 0, 10e-9)
+    enable = clocked([10e-9], 2e-9)
+    with pytest.raises(BlockError):
+        input_margin(TIME, clock, enable, {"rd": np.zeros_like(TIME)}, VDD)
