@@ -8,7 +8,7 @@ PYTHON          ?= python3
 
 include mk/cosim.mk
 
-.PHONY: all setup build ic tables test signoff sim clean
+.PHONY: all setup build layout ic tables test signoff sim clean
 
 all: build signoff
 
@@ -16,7 +16,11 @@ all: build signoff
 # Build
 # ------------------------------------------------------------------------------
 
-build: cosim ic
+build: cosim ic layout
+
+# array layout, never committed
+layout:
+	$(PYTHON) layout/array.py --output build/layout/array.gds
 
 # array initial conditions, committed and rebuilt here to catch a stale copy
 ic:

@@ -1,5 +1,5 @@
 *------------------------------------------------------------------------------
-* array.spice  16 x 16 8T cells with estimated wire loads
+* array.spice  16 x 16 8T cells
 *------------------------------------------------------------------------------
 .include bitcell.spice
 
@@ -116,88 +116,4 @@ XR15  WWL15 RWL15
 + WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
 + RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
 + VDD VSS array_row
-
-* word-line wire, 16 cells of 2.2 um on metal at about 0.2 fF/um
-XLW0   WWL0 VSS cparasitic c=7f
-XLW1   WWL1 VSS cparasitic c=7f
-XLW2   WWL2 VSS cparasitic c=7f
-XLW3   WWL3 VSS cparasitic c=7f
-XLW4   WWL4 VSS cparasitic c=7f
-XLW5   WWL5 VSS cparasitic c=7f
-XLW6   WWL6 VSS cparasitic c=7f
-XLW7   WWL7 VSS cparasitic c=7f
-XLW8   WWL8 VSS cparasitic c=7f
-XLW9   WWL9 VSS cparasitic c=7f
-XLW10  WWL10 VSS cparasitic c=7f
-XLW11  WWL11 VSS cparasitic c=7f
-XLW12  WWL12 VSS cparasitic c=7f
-XLW13  WWL13 VSS cparasitic c=7f
-XLW14  WWL14 VSS cparasitic c=7f
-XLW15  WWL15 VSS cparasitic c=7f
-XLR0   RWL0 VSS cparasitic c=7f
-XLR1   RWL1 VSS cparasitic c=7f
-XLR2   RWL2 VSS cparasitic c=7f
-XLR3   RWL3 VSS cparasitic c=7f
-XLR4   RWL4 VSS cparasitic c=7f
-XLR5   RWL5 VSS cparasitic c=7f
-XLR6   RWL6 VSS cparasitic c=7f
-XLR7   RWL7 VSS cparasitic c=7f
-XLR8   RWL8 VSS cparasitic c=7f
-XLR9   RWL9 VSS cparasitic c=7f
-XLR10  RWL10 VSS cparasitic c=7f
-XLR11  RWL11 VSS cparasitic c=7f
-XLR12  RWL12 VSS cparasitic c=7f
-XLR13  RWL13 VSS cparasitic c=7f
-XLR14  RWL14 VSS cparasitic c=7f
-XLR15  RWL15 VSS cparasitic c=7f
-
-* bit-line wire, 16 cells of 3.2 um on metal at about 0.2 fF/um
-XLB0   WBL0 VSS cparasitic c=10f
-XLB1   WBL1 VSS cparasitic c=10f
-XLB2   WBL2 VSS cparasitic c=10f
-XLB3   WBL3 VSS cparasitic c=10f
-XLB4   WBL4 VSS cparasitic c=10f
-XLB5   WBL5 VSS cparasitic c=10f
-XLB6   WBL6 VSS cparasitic c=10f
-XLB7   WBL7 VSS cparasitic c=10f
-XLB8   WBL8 VSS cparasitic c=10f
-XLB9   WBL9 VSS cparasitic c=10f
-XLB10  WBL10 VSS cparasitic c=10f
-XLB11  WBL11 VSS cparasitic c=10f
-XLB12  WBL12 VSS cparasitic c=10f
-XLB13  WBL13 VSS cparasitic c=10f
-XLB14  WBL14 VSS cparasitic c=10f
-XLB15  WBL15 VSS cparasitic c=10f
-XLC0   WBLB0 VSS cparasitic c=10f
-XLC1   WBLB1 VSS cparasitic c=10f
-XLC2   WBLB2 VSS cparasitic c=10f
-XLC3   WBLB3 VSS cparasitic c=10f
-XLC4   WBLB4 VSS cparasitic c=10f
-XLC5   WBLB5 VSS cparasitic c=10f
-XLC6   WBLB6 VSS cparasitic c=10f
-XLC7   WBLB7 VSS cparasitic c=10f
-XLC8   WBLB8 VSS cparasitic c=10f
-XLC9   WBLB9 VSS cparasitic c=10f
-XLC10  WBLB10 VSS cparasitic c=10f
-XLC11  WBLB11 VSS cparasitic c=10f
-XLC12  WBLB12 VSS cparasitic c=10f
-XLC13  WBLB13 VSS cparasitic c=10f
-XLC14  WBLB14 VSS cparasitic c=10f
-XLC15  WBLB15 VSS cparasitic c=10f
-XLD0   RBL0 VSS cparasitic c=10f
-XLD1   RBL1 VSS cparasitic c=10f
-XLD2   RBL2 VSS cparasitic c=10f
-XLD3   RBL3 VSS cparasitic c=10f
-XLD4   RBL4 VSS cparasitic c=10f
-XLD5   RBL5 VSS cparasitic c=10f
-XLD6   RBL6 VSS cparasitic c=10f
-XLD7   RBL7 VSS cparasitic c=10f
-XLD8   RBL8 VSS cparasitic c=10f
-XLD9   RBL9 VSS cparasitic c=10f
-XLD10  RBL10 VSS cparasitic c=10f
-XLD11  RBL11 VSS cparasitic c=10f
-XLD12  RBL12 VSS cparasitic c=10f
-XLD13  RBL13 VSS cparasitic c=10f
-XLD14  RBL14 VSS cparasitic c=10f
-XLD15  RBL15 VSS cparasitic c=10f
 .ends array
