@@ -105,3 +105,13 @@ fall with ngspice's 'timestep too small' on the clock node. The same deck with
 reltol = 1e-4 ran through and gave no flip. The tighter tolerance costs about
 half again the CPU time of each sample, so the deck keeps the default and the
 case stands in the list of open items.
+
+12. Metal1 pads too close on the diagonal
+-----------------------------------------
+
+The first array from the layout script failed KLayout's M1.b 1,024 times, four
+times in every cell. The bit-line pads on the upper cell edge had been drawn
+0.32 um tall to meet the Metal1 area rule, and their corners came within
+0.15 um of the word-line contact pads, although each pair was checked for
+spacing in x and in y alone. The pads are now 0.21 um bars stretched in x,
+which keeps 0.19 um to the word-line pads.

@@ -48,7 +48,7 @@ Y_LOW    = 0.40                 # PD, PU, RD and AXB gates
 Y_MID    = 0.80                 # Q and QB contacts
 Y_HIGH   = 1.20                 # AX, PUB, PDB and RA gates
 X_CORE   = 2.625                # centre of the 6T core
-Y_WWL    = 0.75
+Y_WWL    = 0.40                 # word lines evenly at 0.8 um over mirrored rows
 Y_RWL    = 1.20
 
 CONT_SIZE = 0.16
@@ -163,7 +163,7 @@ def draw_bitcell(cell):
     for x in TRACKS.values():
         box(cell, METAL2, x - 0.10, 0, x + 0.10, HEIGHT)
     box(cell, METAL2, -0.10, 0.75, 0.10, 1.48)
-    box(cell, METAL2, 0.835, 0.605, 1.035, 1.345)
+    box(cell, METAL2, 0.835, 0.255, 1.035, 1.345)
     box(cell, METAL2, WIDTH - 0.10, 0.20, WIDTH + 0.10, 0.95)
 
     # Via2 and Metal3 word lines
