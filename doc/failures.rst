@@ -112,6 +112,8 @@ case stands in the list of open items.
 The first array from the layout script failed KLayout's M1.b 1,024 times, four
 times in every cell. The bit-line pads on the upper cell edge had been drawn
 0.32 um tall to meet the Metal1 area rule, and their corners came within
-0.15 um of the word-line contact pads, although each pair was checked for
-spacing in x and in y alone. The pads are now 0.21 um bars stretched in x,
-which keeps 0.19 um to the word-line pads.
+0.15 um of the word-line contact pads, because the spacing had been worked out
+in x and in y alone. The pads are now 0.21 um bars stretched in x, which keeps
+0.19 um to the word-line pads. The same run failed pSD.c1 where the substrate
+tie strips end, since their implant stopped flush with the Activ, and the
+implant now runs 0.4 um past both ends of the array.
