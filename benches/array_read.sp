@@ -6,7 +6,8 @@ array_read: far-cell read on the drawn array, RWL rise to sense output
 * decoder's RWL driver sits at the column 0 end of RWL15 and a read column at
 * the row 0 end of RBL15, so the cell read is the farthest from both. RBL15 is
 * precharged until 2 ns, and the word line rises at 3 ns. The access time runs
-* from RWL15 at the driver to the sense output, both at half the supply.
+* from RWL15 at the driver to the sense output, both at half the supply. The
+* extraction holds capacitance only, so the far position adds no wire RC.
 
 .include ../cells/read_column.spice
 
