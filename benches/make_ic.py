@@ -11,6 +11,8 @@ bit line sees eight cells of each value.
 
 from pathlib import Path
 
+# The macro benches simulate the extracted array, a flat netlist in which the
+# storage node q of schematic instance xr5.xc1 is named xr5_xc1_q.
 ROWS, COLUMNS = 16, 16
 HERE = Path(__file__).resolve().parent
 
@@ -20,8 +22,8 @@ def cell_lines(instance, value_of_row):
         q_high = value_of_row(row)
         q, qb = ("vdd", "0") if q_high else ("0", "vdd")
         for column in range(COLUMNS):
-            cell = f"{instance}.xarray.xr{row}.xc{column}"
-            yield f".ic v({cell}.q)={{{q}}} v({cell}.qb)={{{qb}}}"
+            cell = f"{instance}.xarray.xr{row}_xc{column}"
+            yield f".ic v({cell}_q)={{{q}}} v({cell}_qb)={{{qb}}}"
 
 
 def write(name, blocks):
