@@ -85,56 +85,61 @@ XWC14  rdata14 low low wdrv wbl14 wblb14 vdd 0 write_column
 XWC15  rdata15 low low wdrv wbl15 wblb15 vdd 0 write_column
 
 * the other 15 rows on each column, and the wire
-XLB0   wbl0 0 cparasitic c=13f
-XLC0   wblb0 0 cparasitic c=13f
-XLR0   rbl0 0 cparasitic c=13f
-XLB1   wbl1 0 cparasitic c=13f
-XLC1   wblb1 0 cparasitic c=13f
-XLR1   rbl1 0 cparasitic c=13f
-XLB2   wbl2 0 cparasitic c=13f
-XLC2   wblb2 0 cparasitic c=13f
-XLR2   rbl2 0 cparasitic c=13f
-XLB3   wbl3 0 cparasitic c=13f
-XLC3   wblb3 0 cparasitic c=13f
-XLR3   rbl3 0 cparasitic c=13f
-XLB4   wbl4 0 cparasitic c=13f
-XLC4   wblb4 0 cparasitic c=13f
-XLR4   rbl4 0 cparasitic c=13f
-XLB5   wbl5 0 cparasitic c=13f
-XLC5   wblb5 0 cparasitic c=13f
-XLR5   rbl5 0 cparasitic c=13f
-XLB6   wbl6 0 cparasitic c=13f
-XLC6   wblb6 0 cparasitic c=13f
-XLR6   rbl6 0 cparasitic c=13f
-XLB7   wbl7 0 cparasitic c=13f
-XLC7   wblb7 0 cparasitic c=13f
-XLR7   rbl7 0 cparasitic c=13f
-XLB8   wbl8 0 cparasitic c=13f
-XLC8   wblb8 0 cparasitic c=13f
-XLR8   rbl8 0 cparasitic c=13f
-XLB9   wbl9 0 cparasitic c=13f
-XLC9   wblb9 0 cparasitic c=13f
-XLR9   rbl9 0 cparasitic c=13f
-XLB10  wbl10 0 cparasitic c=13f
-XLC10  wblb10 0 cparasitic c=13f
-XLR10  rbl10 0 cparasitic c=13f
-XLB11  wbl11 0 cparasitic c=13f
-XLC11  wblb11 0 cparasitic c=13f
-XLR11  rbl11 0 cparasitic c=13f
-XLB12  wbl12 0 cparasitic c=13f
-XLC12  wblb12 0 cparasitic c=13f
-XLR12  rbl12 0 cparasitic c=13f
-XLB13  wbl13 0 cparasitic c=13f
-XLC13  wblb13 0 cparasitic c=13f
-XLR13  rbl13 0 cparasitic c=13f
-XLB14  wbl14 0 cparasitic c=13f
-XLC14  wblb14 0 cparasitic c=13f
-XLR14  rbl14 0 cparasitic c=13f
-XLB15  wbl15 0 cparasitic c=13f
-XLC15  wblb15 0 cparasitic c=13f
-XLR15  rbl15 0 cparasitic c=13f
-XLWWL  wwl  0 cparasitic c=7f
-XLRWL  rwl  0 cparasitic c=7f
+* Drawn array wiring with each coupling capacitor taken to ground, plus
+* the other 15 cells' devices by charge at ss_cold (line_loads): WBL 10.1 fF
+* and 2.9 fF of access drains, WBLB 12.2 fF and 3.0 fF, RBL 8.5 fF and 3.8 fF
+* of read-access drains. They follow the cap corner, the macro's wiring does not.
+XLB0   wbl0 0 cparasitic c=13.0f
+XLC0   wblb0 0 cparasitic c=15.2f
+XLR0   rbl0 0 cparasitic c=12.3f
+XLB1   wbl1 0 cparasitic c=13.0f
+XLC1   wblb1 0 cparasitic c=15.2f
+XLR1   rbl1 0 cparasitic c=12.3f
+XLB2   wbl2 0 cparasitic c=13.0f
+XLC2   wblb2 0 cparasitic c=15.2f
+XLR2   rbl2 0 cparasitic c=12.3f
+XLB3   wbl3 0 cparasitic c=13.0f
+XLC3   wblb3 0 cparasitic c=15.2f
+XLR3   rbl3 0 cparasitic c=12.3f
+XLB4   wbl4 0 cparasitic c=13.0f
+XLC4   wblb4 0 cparasitic c=15.2f
+XLR4   rbl4 0 cparasitic c=12.3f
+XLB5   wbl5 0 cparasitic c=13.0f
+XLC5   wblb5 0 cparasitic c=15.2f
+XLR5   rbl5 0 cparasitic c=12.3f
+XLB6   wbl6 0 cparasitic c=13.0f
+XLC6   wblb6 0 cparasitic c=15.2f
+XLR6   rbl6 0 cparasitic c=12.3f
+XLB7   wbl7 0 cparasitic c=13.0f
+XLC7   wblb7 0 cparasitic c=15.2f
+XLR7   rbl7 0 cparasitic c=12.3f
+XLB8   wbl8 0 cparasitic c=13.0f
+XLC8   wblb8 0 cparasitic c=15.2f
+XLR8   rbl8 0 cparasitic c=12.3f
+XLB9   wbl9 0 cparasitic c=13.0f
+XLC9   wblb9 0 cparasitic c=15.2f
+XLR9   rbl9 0 cparasitic c=12.3f
+XLB10  wbl10 0 cparasitic c=13.0f
+XLC10  wblb10 0 cparasitic c=15.2f
+XLR10  rbl10 0 cparasitic c=12.3f
+XLB11  wbl11 0 cparasitic c=13.0f
+XLC11  wblb11 0 cparasitic c=15.2f
+XLR11  rbl11 0 cparasitic c=12.3f
+XLB12  wbl12 0 cparasitic c=13.0f
+XLC12  wblb12 0 cparasitic c=15.2f
+XLR12  rbl12 0 cparasitic c=12.3f
+XLB13  wbl13 0 cparasitic c=13.0f
+XLC13  wblb13 0 cparasitic c=15.2f
+XLR13  rbl13 0 cparasitic c=12.3f
+XLB14  wbl14 0 cparasitic c=13.0f
+XLC14  wblb14 0 cparasitic c=15.2f
+XLR14  rbl14 0 cparasitic c=12.3f
+XLB15  wbl15 0 cparasitic c=13.0f
+XLC15  wblb15 0 cparasitic c=15.2f
+XLR15  rbl15 0 cparasitic c=12.3f
+* word-line wire alone, since the row's 16 cells are in the deck
+XLWWL  wwl  0 cparasitic c=25.1f
+XLRWL  rwl  0 cparasitic c=16.5f
 * the other 15 drivers on the timer's outputs
 XLWEN  wen   0 cparasitic c=75f
 XLHI   hi    0 cparasitic c=45f

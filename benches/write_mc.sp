@@ -36,9 +36,15 @@ XCOL   low din high wdrv wbl wblb vdd 0 write_column
 XCELL  wwl low wbl wblb vdd vdd 0 bitcell
 
 * the other 15 cells of the row and of the column, and their wire
-XLWWL  wwl  0 cparasitic c=13f
-XLWBL  wbl  0 cparasitic c=13f
-XLWBLB wblb 0 cparasitic c=13f
+* Drawn array wiring with each coupling capacitor taken to ground, plus the
+* other cells' devices by charge at ss_cold (line_loads). These follow the cap
+* corner, while the macro's extracted wiring does not.
+* 25.1 fF of wire, 30 access gates 6.2 fF
+XLWWL  wwl  0 cparasitic c=31.3f
+* 10.1 fF of wire, 15 access drains 2.9 fF
+XLWBL  wbl  0 cparasitic c=13.0f
+* 12.2 fF of wire, 15 access drains 3.0 fF
+XLWBLB wblb 0 cparasitic c=15.2f
 * the other 15 drivers and columns on the timer's outputs
 XLWEN  wen   0 cparasitic c=85f
 XLWDRV wdrv  0 cparasitic c=85f

@@ -117,3 +117,34 @@ in x and in y alone. The pads are now 0.21 um bars stretched in x, which keeps
 0.19 um to the word-line pads. The same run failed pSD.c1 where the substrate
 tie strips end, since their implant stopped flush with the Activ, and the
 implant now runs 0.4 um past both ends of the array.
+
+13. Bench word line twice as fast as the drawn one
+--------------------------------------------------
+
+With its estimated 13 fF load, the word line of write_mc rose from 10 to 90 %
+in 525 ps at ss_cold, against 963 ps in the macro on the extracted array. The
+estimate held the other cells' access gates and a short wire, while the drawn
+word line carries 25 fF of wiring, most of it coupling to the neighbouring
+word lines, RWL and the bit lines that cross it. The mismatch benches now
+take every line load from the extraction plus the other cells' device charge
+(``sizing/line_loads.py``), and the bench rises in 1055 ps.
+
+14. Bench loads heavier than the extraction at ss_cold
+------------------------------------------------------
+
+With the extracted loads, the word-line rise of write_mc was still 9.5 %
+slower than the macro's at ss_cold. The cparasitic loads follow the cap
+corner (1.1 at ss_cold), while Magic's wiring capacitors in the extracted
+array are plain capacitors that do not. The same bench with its array loads
+divided by 1.1 agreed within 1.2 %. The benches keep cparasitic, so they
+stay the slower of the two, and the macro's extracted wiring reads 10 %
+light at the worst-case cap corner.
+
+15. Bit-line settling stuck on the time step
+--------------------------------------------
+
+The first comparison of bit-line settling gave 535.1 ps for two write_mc runs
+whose WBLB loads differed by 10 %. The settling time was taken at the last
+time point outside the band, and the deck steps at up to 0.1 ns on the slow
+tail. The crossing of the band is now interpolated on the log of the distance
+to the final level.
