@@ -54,17 +54,19 @@ class InputMargin:
     margin: float
     re_delay: float
     pin: str
+    arrival: float
 
 
 def input_margin(time, clock, read_enable, pins: Mapping[str, np.ndarray], vdd: float) -> InputMargin:
     """Least time from the last input edge after a CLK rise to the RE rise of that cycle.
 
     Also gives the least delay from CLK rise to RE rise, which is how long DOUT
-    and DONE hold their old values, and the pin whose edge came last.
+    and DONE hold their old values, the pin of the least margin, and the
+    latest input edge after its CLK rise.
     """
     clock_rises = crossings(time, clock, vdd / 2, "rising")
     enable_rises = crossings(time, read_enable, vdd / 2, "rising")
-    margins, delays = {}, {}
+    margins, delays, arrivals = {}, {}, {}
     for number, start in enumerate(clock_rises):
         later = enable_rises[enable_rises >= start]
         if later.size == 0:
@@ -76,13 +78,15 @@ def input_margin(time, clock, read_enable, pins: Mapping[str, np.ndarray], vdd: 
             edges = edges[(edges >= start) & (edges < enable)]
             if edges.size:
                 margins[f"{name} cycle{number}"] = enable - edges[-1]
+                arrivals[f"{name} cycle{number}"] = edges[-1] - start
     if not delays:
         raise BlockError("RE never rises after a CLK rise")
     if not margins:
         raise BlockError("no input pin changes between a CLK rise and its RE rise")
     pin, margin = smallest(margins)
     _, re_delay = smallest(delays)
-    return InputMargin(margin, re_delay, pin.split()[0])
+    _, arrival = largest(arrivals)
+    return InputMargin(margin, re_delay, pin.split()[0], arrival)
 
 
 # ------------------------------------------------------------------------------

@@ -100,7 +100,8 @@ def timing_figures(raw) -> dict[str, float]:
     vdd = supply(raw)
     pins = {name: raw[f"v({name})"] for name in INPUT_PINS}
     found = input_margin(raw.time, raw["v(clk)"], raw["v(xdut.re)"], pins, vdd)
-    return {"re_margin_ns": found.margin * 1e9, "re_delay_ns": found.re_delay * 1e9}
+    return {"re_margin_ns": found.margin * 1e9, "re_delay_ns": found.re_delay * 1e9,
+            "input_arrival_ns": found.arrival * 1e9}
 
 
 def block_figures(bench: str, raw) -> dict[str, float]:

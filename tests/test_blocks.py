@@ -110,6 +110,7 @@ def test_input_margin_takes_the_latest_pin_in_both_orders():
         assert found.margin == pytest.approx(1.2e-9, abs=1e-12)
         assert found.pin == "wsel1"
         assert found.re_delay == pytest.approx(2e-9, abs=1e-12)
+        assert found.arrival == pytest.approx(0.8e-9, abs=1e-12)
 
 
 def test_input_margin_gives_the_shortest_re_delay():

@@ -80,3 +80,46 @@ def test_module_entry_point(tmp_path):
     assert completed.returncode == 0
     assert figures(completed.stdout)["errors"] == 1
     assert "expected 0xa" in completed.stderr
+
+
+def timing_signals(time):
+    """Clock, RE 2 ns after each CLK rise, and every input pin settling 0.3 ns after it.
+
+    Every edge falls half-way between the 0.1 ns samples, where a step crosses.
+    """
+    signals = {}
+    clock = ((time - 10.05e-9) % 20e-9) < 10e-9
+    signals["clk"] = 0.9 * clock
+    signals["xdut.re"] = 0.9 * (((time - 12.05e-9) % 20e-9) < 5e-9) * (time > 12e-9)
+    toggling = 0.9 * ((((time - 10.35e-9) // 20e-9) % 2) == 0) * (time > 10e-9)
+    for name in post.INPUT_PINS:
+        signals[name] = toggling
+    return signals
+
+
+def test_retry_timing_figures(run_folder, capsys):
+    run = Run((CASES / "retry.txt").read_text(), pulses={0: 3})
+    time, signals = run.waveforms()
+    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, first=0.75, later=0.88)
+    signals |= timing_signals(time)
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    code = post.main(["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)", "--timing",
+                      "--program", str(CASES / "retry.txt")])
+    assert code == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["re_margin_ns"] == pytest.approx(1.7, abs=0.01)
+    assert printed["re_delay_ns"] == pytest.approx(2.0, abs=0.01)
+    assert printed["input_arrival_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_timing_without_re_fails(run_folder, capsys):
+    run = Run((CASES / "retry.txt").read_text(), pulses={0: 3})
+    time, signals = run.waveforms()
+    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, first=0.75, later=0.88)
+    signals |= timing_signals(time)
+    del signals["xdut.re"]
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    code = post.main(["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)", "--timing",
+                      "--program", str(CASES / "retry.txt")])
+    assert code == 1
+    assert "xdut.re" in capsys.readouterr().err
