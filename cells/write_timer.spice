@@ -36,12 +36,19 @@ XF2   FB DONE FD VDD VSS nand2
 XF3   WR FD WN VDD VSS nand2
 XF4   WN W VDD VSS inv
 
+* write request of the last write phase
+* W is latched while CLK is low, so the hold below only extends a WDRV that
+* the write phase turned on. Taken live, W would start WDRV when FIRST rises
+* after CLK rise, and end it before WWL falls when WR drops after a pulse.
+* The minimum latch drives one NAND2 input
+XH0   WN CLKB CLKI WL VDD VSS latchn
+
 * WDRV hold, stays high past CLK rise until the word line has fallen, which
 * takes up to 1.2 ns at tt; L = 1 um on 1.1 x 1.1 um (delay, nmos_limited rows)
 XH1   CLKI H1 VDD VSS nstage length=1u capw=1.1u capl=1.1u
 XH2   H1 H1B VDD VSS inv
 XH3   H1B H1T VDD VSS inv
-XH4   W H1T WDN VDD VSS nand2
+XH4   WL H1T WDN VDD VSS nand2
 * WDRV loads 16 write columns and the wire, about 85 fF, tapered as RE
 XH5   WDN WD1 VDD VSS inv wn=0.6u wp=1.2u
 XH6   WD1 WD2 VDD VSS inv wn=0.9u wp=1.8u
