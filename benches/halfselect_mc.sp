@@ -156,8 +156,11 @@ XLHI   hi    0 cparasitic c=45f
 .ic v(xc14.q)={0} v(xc14.qb)={vdd}
 .ic v(xc15.q)={vdd} v(xc15.qb)={0}
 
-.options acct method=gear
-.tran 0.1n 95n
+* reltol = 1e-4, because at the default 1e-3 one sample at fs_hot crossed the
+* write phase's first edges in 65 ps steps and its Newton iterate went NaN.
+* KLU and a 1 ns largest step win back about half of the tighter tolerance's cost
+.options acct klu method=gear reltol=1e-4
+.tran 0.1n 95n 0 1n
 
 .control
 save clk wwl xc0.q xc0.qb xc1.q xc1.qb xc2.q xc2.qb xc3.q xc3.qb xc4.q xc4.qb xc5.q xc5.qb xc6.q xc6.qb xc7.q xc7.qb xc8.q xc8.qb xc9.q xc9.qb xc10.q xc10.qb xc11.q xc11.qb xc12.q xc12.qb xc13.q xc13.qb xc14.q xc14.qb xc15.q xc15.qb

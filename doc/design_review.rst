@@ -135,3 +135,44 @@ was then run on the shortest bench that shows it, where the part exists.
        to 0.1 to 0.8 ns after the external CLK rise, clock tree included.
      - The flow bench (rows flow_slack_slow and flow_slack_fast).
      - not built yet; listed in ``signoff/pending`` as flow_input_window
+
+3. Findings of the first runs
+-----------------------------
+
+Two faults were found in simulation after the readings. They are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R3-1
+     - WDRV turns on in the read phase of every first write cycle, because
+       the hold took the live request W, which rises with FIRST while the
+       hold is still high. The write columns drive stale read-out onto the
+       half-selected bit lines, and would write it into a row if the hold
+       ever overlapped a raised WWL. The same gate released the bit lines
+       before WWL fell when WR dropped after a write's last pulse.
+     - serious
+     - W is latched while CLK is low, and the hold takes the latched
+       request, so it only extends a WDRV that the write phase turned on.
+     - smoke at tt and write_mc at ff, 0.95 V, 0 C, each with WDRV saved;
+       the power bench at tt (row active_power).
+     - runs outside CI; no row checks WDRV's edges
+   * - R3-2
+     - A halfselect_mc sample at fs_hot stopped with 'timestep too small'
+       when a Newton iterate went NaN at the write phase's first edges, so
+       the sample had no figure. At ff_hot the same would void the locked
+       row.
+     - serious
+     - The deck runs at reltol = 1e-4, with KLU and a 1 ns largest step to
+       hold down the cost.
+     - halfselect_mc with 200 samples at ff_hot (row halfselect_mismatch)
+       and at fs_hot.
+     - yes; the fs_hot run is outside CI

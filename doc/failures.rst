@@ -105,3 +105,63 @@ fall with ngspice's 'timestep too small' on the clock node. The same deck with
 reltol = 1e-4 ran through and gave no flip. The tighter tolerance costs about
 half again the CPU time of each sample, so the deck keeps the default and the
 case stands in the list of open items.
+
+12. WDRV pulse at the start of every write
+------------------------------------------
+
+In the smoke bench at tt (schematic), WDRV was high from 91.15 to 92.04 ns
+and from 131.13 to 132.04 ns, in the read phase of each write's first cycle,
+with no word line up. Every write column drove its bit lines, the
+half-selected ones with a read-out latched in an earlier cycle. The hold gate
+took the live write request W with the delayed clock H1T, and W rises with
+FIRST about 0.6 ns after CLK rise, while H1T is still high. The same gate
+ended WDRV as soon as WR fell after a write's last pulse. In write_mc at ff,
+0.95 V, 0 C the bit lines were released at 90.78 ns, before WWL fell below
+10% of VDD at 90.80 ns. W is now latched while CLK is low, and the hold takes
+the latched request, so it only extends a WDRV that the write phase turned
+on. In the same runs WDRV now rises only in the write phases (101.17, 141.18
+and 161.18 ns in smoke), falls 0.60 ns after WWL in write_mc at ff, 0.95 V,
+0 C, and the power bench at tt reads 55.2 uW against 58.8 uW.
+
+13. NaN iterate behind the half-select stop
+-------------------------------------------
+
+The sample of entry 11 was run alone (seed 100, fs_hot, on the netlist
+before entry 12's latch, which moves every later mismatch draw). ngspice
+stopped at 20.69 ns, 0.6 ns after CLK fall, where RE falls and H1T rises
+into the WDRV chain that turns on the 16 column drivers. The node it named,
+clk, is only the first node of its list. With the clock source moved to the
+end of the deck the same stop named FIRST, and with that source moved too,
+the timer's CLKB. After the stop every node and device held NaN, so a
+Newton iterate of the step after 20.69 ns had gone NaN. No smaller step
+recovered from it, and neither did a limit of 100 iterations or KLU. Which
+device gave the first NaN was not found. At the default reltol of 1e-3 the
+steps across these edges were 60 to 90 ps, and RE fell from 0.95 to 0.2 V in
+two of them. At reltol = 1e-4 they are 15 to 30 ps and the sample ran with
+no flip. A small change anywhere in the deck (1 fF on clk, RCLK at 210 ohm,
+0.12 ns clock edges) also let it run, so none of these was taken as a fix.
+The deck now sets reltol = 1e-4, and uses KLU and a 1 ns largest step to win
+back part of the cost. The decks were compared on seeds 1 to 3 at ff_hot
+(schematic, one core each), as given in the table below. The new deck's
+margins are within 0.03 mV of the tight reference, where the old deck's read
+0.4 to 1.4 mV high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Deck
+     - Analysis a sample
+     - Smallest Q - QB, seeds 1 to 3
+   * - reltol 1e-3, 0.1 ns largest step (before)
+     - 17.6 s
+     - 0.9348, 0.9356, 0.9355 V
+   * - reltol 1e-4, 0.1 ns largest step (reference)
+     - 30.4 s
+     - 0.9339, 0.9352, 0.9341 V
+   * - reltol 1e-4, KLU, 1 ns largest step (now)
+     - 22.1 s
+     - 0.9339, 0.9352, 0.9341 V
+
+With the new deck all 200 samples at fs_hot ran, with no flip and a smallest
+Q - QB of 0.931 V.
