@@ -162,8 +162,8 @@ the table below.
      - serious
      - W is latched while CLK is low, and the hold takes the latched
        request, so it only extends a WDRV that the write phase turned on.
-     - smoke at tt and write_mc at ff, 0.95 V, 0 C, each with WDRV saved;
-       the power bench at tt (row active_power).
+     - smoke at tt, and write_mc at ss_cold and at ff, 0.95 V, 0 C, each
+       run once with WDRV saved; the power bench at tt (row active_power).
      - runs outside CI; no row checks WDRV's edges
    * - R3-2
      - A halfselect_mc sample at fs_hot stopped with 'timestep too small'

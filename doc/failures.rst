@@ -115,13 +115,15 @@ with no word line up. Every write column drove its bit lines, the
 half-selected ones with a read-out latched in an earlier cycle. The hold gate
 took the live write request W with the delayed clock H1T, and W rises with
 FIRST about 0.6 ns after CLK rise, while H1T is still high. The same gate
-ended WDRV as soon as WR fell after a write's last pulse. In write_mc at ff,
-0.95 V, 0 C the bit lines were released at 90.78 ns, before WWL fell below
-10% of VDD at 90.80 ns. W is now latched while CLK is low, and the hold takes
-the latched request, so it only extends a WDRV that the write phase turned
-on. In the same runs WDRV now rises only in the write phases (101.17, 141.18
-and 161.18 ns in smoke), falls 0.60 ns after WWL in write_mc at ff, 0.95 V,
-0 C, and the power bench at tt reads 55.2 uW against 58.8 uW.
+ended WDRV as soon as WR fell after a write's last pulse. In write_mc the bit
+lines were then released before WWL fell below 10% of VDD, by 0.02 ns at ff,
+0.95 V, 0 C and by 0.53 ns at ss_cold. W is now latched while CLK is low, and
+the hold takes the latched request, so it only extends a WDRV that the write
+phase turned on. In the same runs WDRV now rises only in the write phases
+(101.17, 141.18 and 161.18 ns in smoke) and falls 0.60 ns after WWL at ff,
+0.95 V, 0 C and 1.09 ns after it at ss_cold. The power bench at tt reads
+55.2 uW against 58.8 uW. The latch loads CLKB and CLKI, so WDRV rises up to
+40 ps later and leads WEN by 0.34 ns at ss_cold (0.37 ns before).
 
 13. NaN iterate behind the half-select stop
 -------------------------------------------
@@ -163,5 +165,5 @@ margins are within 0.03 mV of the tight reference, where the old deck's read
      - 22.1 s
      - 0.9339, 0.9352, 0.9341 V
 
-With the new deck all 200 samples at fs_hot ran, with no flip and a smallest
-Q - QB of 0.931 V.
+With the new deck all 200 samples ran at fs_hot and at ff_hot, with no flip
+and a smallest Q - QB of 0.931 V and 0.933 V.
