@@ -148,3 +148,66 @@ whose WBLB loads differed by 10 %. The settling time was taken at the last
 time point outside the band, and the deck steps at up to 0.1 ns on the slow
 tail. The crossing of the band is now interpolated on the log of the distance
 to the final level.
+
+16. WDRV pulse at the start of every write
+------------------------------------------
+
+In the smoke bench at tt (schematic), WDRV was high from 91.15 to 92.04 ns
+and from 131.13 to 132.04 ns, in the read phase of each write's first cycle,
+with no word line up. Every write column drove its bit lines, the
+half-selected ones with a read-out latched in an earlier cycle. The hold gate
+took the live write request W with the delayed clock H1T, and W rises with
+FIRST about 0.6 ns after CLK rise, while H1T is still high. The same gate
+ended WDRV as soon as WR fell after a write's last pulse. In write_mc the bit
+lines were then released before WWL fell below 10% of VDD, by 0.02 ns at ff,
+0.95 V, 0 C and by 0.53 ns at ss_cold. W is now latched while CLK is low, and
+the hold takes the latched request, so it only extends a WDRV that the write
+phase turned on. In the same runs WDRV now rises only in the write phases
+(101.17, 141.18 and 161.18 ns in smoke) and falls 0.60 ns after WWL at ff,
+0.95 V, 0 C and 1.09 ns after it at ss_cold. The power bench at tt reads
+55.2 uW against 58.8 uW. The latch loads CLKB and CLKI, so WDRV rises up to
+40 ps later and leads WEN by 0.34 ns at ss_cold (0.37 ns before).
+
+17. NaN iterate behind the half-select stop
+-------------------------------------------
+
+The sample of entry 11 was run alone (seed 100, fs_hot, on the netlist
+before entry 16's latch, which moves every later mismatch draw). ngspice
+stopped at 20.69 ns, 0.6 ns after CLK fall, where RE falls and H1T rises
+into the WDRV chain that turns on the 16 column drivers. The node it named,
+clk, is only the first node of its list. With the clock source moved to the
+end of the deck the same stop named FIRST, and with that source moved too,
+the timer's CLKB. After the stop every node and device held NaN, so a
+Newton iterate of the step after 20.69 ns had gone NaN. No smaller step
+recovered from it, and neither did a limit of 100 iterations or KLU. Which
+device gave the first NaN was not found. At the default reltol of 1e-3 the
+steps across these edges were 60 to 90 ps, and RE fell from 0.95 to 0.2 V in
+two of them. At reltol = 1e-4 they are 15 to 30 ps and the sample ran with
+no flip. A small change anywhere in the deck (1 fF on clk, RCLK at 210 ohm,
+0.12 ns clock edges) also let it run, so none of these was taken as a fix.
+The deck now sets reltol = 1e-4, and uses KLU and a 1 ns largest step to win
+back part of the cost. The decks were compared on seeds 1 to 3 at ff_hot
+(schematic, one core each), as given in the table below. The new deck's
+margins are within 0.03 mV of the tight reference, where the old deck's read
+0.4 to 1.4 mV high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Deck
+     - Analysis a sample
+     - Smallest Q - QB, seeds 1 to 3
+   * - reltol 1e-3, 0.1 ns largest step (before)
+     - 17.6 s
+     - 0.9348, 0.9356, 0.9355 V
+   * - reltol 1e-4, 0.1 ns largest step (reference)
+     - 30.4 s
+     - 0.9339, 0.9352, 0.9341 V
+   * - reltol 1e-4, KLU, 1 ns largest step (now)
+     - 22.1 s
+     - 0.9339, 0.9352, 0.9341 V
+
+With the new deck, and the line loads held before entry 13, all 200 samples
+ran at fs_hot and at ff_hot with no flip
+and a smallest Q - QB of 0.931 V and 0.933 V.
