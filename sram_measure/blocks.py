@@ -67,8 +67,10 @@ def input_margin(time, clock, read_enable, pins: Mapping[str, np.ndarray], vdd: 
     clock_rises = crossings(time, clock, vdd / 2, "rising")
     enable_rises = crossings(time, read_enable, vdd / 2, "rising")
     margins, delays, arrivals = {}, {}, {}
-    for number, start in enumerate(clock_rises):
-        later = enable_rises[enable_rises >= start]
+    ends = np.append(clock_rises[1:], np.inf)
+    for number, (start, end) in enumerate(zip(clock_rises, ends)):
+        # a cycle with RD low has no RE rise of its own
+        later = enable_rises[(enable_rises >= start) & (enable_rises < end)]
         if later.size == 0:
             continue
         enable = later[0]

@@ -139,3 +139,12 @@ def test_input_margin_without_input_edges_fails():
     enable = clocked([10e-9], 2e-9)
     with pytest.raises(BlockError):
         input_margin(TIME, clock, enable, {"rd": np.zeros_like(TIME)}, VDD)
+
+
+def test_input_margin_skips_a_cycle_without_re():
+    clock = clocked([10e-9, 30e-9, 50e-9], 0, 10e-9)
+    enable = clocked([10e-9, 50e-9], 2e-9)
+    pins = {"row0": ramp(10.3e-9) - ramp(30.4e-9) + ramp(50.5e-9)}
+    found = input_margin(TIME, clock, enable, pins, VDD)
+    assert found.arrival == pytest.approx(0.5e-9, abs=1e-12)
+    assert found.margin == pytest.approx(1.5e-9, abs=1e-12)
