@@ -8,7 +8,7 @@ PYTHON          ?= python3
 
 include mk/cosim.mk
 
-.PHONY: all setup build layout ic tables test signoff sim clean
+.PHONY: all setup build layout ic tables test signoff sim crossings clean
 
 all: build signoff
 
@@ -51,6 +51,26 @@ signoff: build
 # one bench at the typical corner while designing, e.g. make sim BENCH=smoke
 sim: build
 	signoff sim signoff/sram256.toml $(BENCH) --corner $(or $(CORNER),tt)
+
+# ------------------------------------------------------------------------------
+# Crossings of the specification's ranges, outside CI
+# ------------------------------------------------------------------------------
+# About 400 core-minutes in all; each run keeps its own folder under
+# build/crossings. A cosim_delay of 650 ps puts the controller's edges about
+# 0.8 ns after CLK at ff, 0.95 V, 0 C, the late end of the input window.
+
+CROSSINGS := build/crossings
+CROSS     := signoff sim signoff/sram256.toml
+
+crossings: build
+	$(CROSS) smoke --corner ff_hot --at temp=0 --out $(CROSSINGS)/smoke_ff_cold
+	$(CROSS) smoke --corner ff_hot --at temp=0 --at cosim_delay=6.5e-10 --out $(CROSSINGS)/smoke_ff_cold_late
+	$(CROSS) smoke --corner ff_hot --at vdd=0.86 --out $(CROSSINGS)/smoke_ff_hot_low
+	signoff sim crossings/passives.toml smoke --corner ss_cold_bcs,ff_hot_wcs --out $(CROSSINGS)/smoke_passives
+	$(CROSS) write_mc --corner sf_cold --samples 200 --out $(CROSSINGS)/write_mc_sf_cold
+	$(CROSS) halfselect_mc --corner fs_hot --samples 200 --out $(CROSSINGS)/halfselect_mc_fs_hot
+	$(CROSS) pattern --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.81 --at period=40n \
+	    --out $(CROSSINGS)/pattern_low_supply
 
 clean:
 	rm -rf build .pytest_cache

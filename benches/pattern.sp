@@ -20,10 +20,10 @@ VWL    vwwl_low 0 PWL(0 {vwwl_low} {6.6*period} {vwwl_low} {6.6*period+1n} 0.2
 + {7.4*period} 0.2 {7.4*period+1n} {vwwl_low})
 
 .options acct klu method=gear
-* The largest step is 1 ns rather than the print step. trtol stays at the 1
-* that the d_cosim devices force, because trtol 2, 3 and 7 each stopped a
-* pattern run with 'timestep too small' (README, simulation cost).
-.tran 0.1n {98*period} 0 1n
+* The step is capped at the print step, period/200, so the 25 MHz stretch run
+* takes half the points of a fixed 0.1 ns. Larger steps and a looser trtol
+* stopped pattern runs with 'timestep too small' (README, simulation cost).
+.tran {period/200} {98*period}
 
 .control
 save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_wdata0 m_wdata1 m_wdata2 m_wdata3 m_ready m_rvalid m_rdata0 m_rdata1 m_rdata2 m_rdata3 m_wfail m_wcycles0 m_wcycles1 m_wcycles2 m_finished xdut.wwl5 vwwl_low

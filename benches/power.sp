@@ -20,10 +20,7 @@ VPROG1 prog1 0 {vdd}
 VWL    vwwl_low 0 {vwwl_low}
 
 .options acct klu method=gear
-* The largest step is 1 ns rather than the print step. trtol stays at the 1
-* that the d_cosim devices force, because trtol 2, 3 and 7 each stopped a
-* pattern run with 'timestep too small' (README, simulation cost).
-.tran 0.1n {21*period} 0 1n
+.tran 0.1n {21*period}
 
 .control
 save i(vdd) i(vwl) vdd vwwl_low clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_wdata0 m_wdata1 m_wdata2 m_wdata3 m_ready m_rvalid m_rdata0 m_rdata1 m_rdata2 m_rdata3 m_wfail m_wcycles0 m_wcycles1 m_wcycles2 m_finished
