@@ -139,8 +139,8 @@ was then run on the shortest bench that shows it, where the part exists.
 3. Findings of the first runs
 -----------------------------
 
-Two faults were found in simulation after the readings. They are listed in
-the table below.
+Faults found in simulation after the readings, and the review of the first
+circuit's runs, are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +176,110 @@ the table below.
      - halfselect_mc with 200 samples at ff_hot (row halfselect_mismatch)
        and at fs_hot.
      - yes; the fs_hot run is outside CI
+   * - R3-3
+     - When WDRV falls, the released write bit lines are kicked past the
+       rails by the drivers' gate-drain coupling. A bit line below VSS
+       raises the access leakage of every unselected cell on it.
+     - minor
+     - None taken. At ff_hot on the extracted array the lines reach -0.131
+       and 1.060 V and relax on leakage; the leakage bench never writes and
+       takes its figure 1.8 us after its last clock edge (design failure 18).
+     - A copy of the smoke deck that saves every bit line, run once at
+       ff_hot outside CI.
+     - run outside CI; no row
+   * - R3-4
+     - The pattern was 72 cycles long, against the specification's pattern
+       of about 100.
+     - minor
+     - 98 cycles: 28 writes and 28 reads over rows 5 and 10, alternating
+       data, its complement, all ones and all zeros, so every column of
+       both rows is written in both directions while the other words of
+       the row are half-selected.
+     - The pattern bench at every corner (rows pattern_readback and
+       pattern_write_cycles) and at 0.81 V, 25 MHz (stretch row).
+     - yes
+   * - R3-5
+     - CI took 81 minutes against a 30-minute aim; the stretch pattern ran
+       only after the five others.
+     - serious
+     - The tran settings were chosen from side-by-side runs against a tight
+       reference; the settings that halve the pattern's cost stopped with
+       'timestep too small' on the extracted macro, so they were not taken.
+       The sign-off tool starts runs in row order, so the stretch pattern,
+       the last row, starts after every mismatch sample.
+     - A timed CI run; each bench's points and CPU time, and the CI wall
+       time, in the README (section 5).
+     - yes; the aim is not reached
+   * - R3-6
+     - No stability or start-up row was stated for the macro.
+     - minor
+     - None needed: the macro has no feedback amplifier and no self-biased
+       block. The README says so.
+     - no run applies
+     - n/a
+   * - R3-7
+     - The wire-cap corner was never crossed with the transistor corner.
+     - minor
+     - Two corners outside the sign-off (slow transistors with best-case
+       caps, fast transistors with worst-case caps). The extracted wiring
+       is a fixed capacitance that does not follow the cap corner; the
+       periphery's estimated loads do.
+     - smoke at both corners, ``make crossings`` (run smoke_passives),
+       outside CI.
+     - run outside CI
+   * - R3-8
+     - The README gave RE at least 1.0 ns after the latest address edge
+       that the input window allows, where 0.95 ns had been seen.
+     - minor
+     - Measured with the controller's edges 0.79 ns after CLK at ff,
+       0.95 V, 0 C: RE rose 1.79 ns after CLK, 1.01 ns after the last
+       input edge, and smoke passed. The README gives this figure.
+     - smoke with cosim_delay = 650 ps, ``make crossings`` (run
+       smoke_ff_cold_late), outside CI.
+     - run outside CI
+
+4. Findings on the drawn array
+------------------------------
+
+The findings on the drawn array and its sign-off are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R4-1
+     - The array's configuration, of kind analog, could not include the
+       macro's limits file, so it had no locked corners.
+     - minor
+     - The array's own limits file holds its corners, and the project
+       keeps an equal copy of it.
+     - ``signoff run signoff/array.toml``, whose lock check compares the
+       copies.
+     - yes
+   * - R4-2
+     - The extraction gives wiring only, while the mismatch benches need
+       each line loaded as in the macro, with the other cells' devices.
+     - minor
+     - ``sizing/line_loads.py`` adds the device capacitance of the other
+       cells on each line to the extracted wiring (doc/line_loads.rst).
+     - write_mc at ss_cold against the extracted macro: WWL rise 1.095,
+       WBL settling 1.045 of the macro's, each within 10%.
+     - run outside CI
+   * - R4-3
+     - A layout fault aimed at a macro row would stop the run rather than
+       fail it, since the macro decks set initial conditions on storage
+       nodes inside the array.
+     - minor
+     - The planted layout fault (the Via1 from the cells' WBL contacts to
+       the Metal2 bit line left out) is aimed at LVS in the array's
+       configuration, with the GDS rebuilt.
+     - ``tests/faults/missing_wbl_via.patch``, a fault of the array's
+       configuration that must fail LVS.
+     - yes

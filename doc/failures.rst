@@ -211,3 +211,25 @@ margins are within 0.03 mV of the tight reference, where the old deck's read
 With the new deck, and the line loads held before entry 13, all 200 samples
 ran at fs_hot and at ff_hot with no flip
 and a smallest Q - QB of 0.931 V and 0.933 V.
+
+18. Released write bit lines beyond the rails
+---------------------------------------------
+
+When WDRV falls, the write drivers of the released bit lines turn off, and
+their gate-drain capacitance kicks the lines past the rails. Later clock edges
+kick the floating lines again, by coupling paths that were not traced. A copy of
+the smoke deck that also saves every WBL, WBLB and WDRV, run once outside CI
+at ff_hot on the extracted array (``signoff sim`` smoke at ff_hot, 0.95 V, 85 C),
+gives a lowest released bit line of -0.131 V (WBL of eight columns at 152.9
+ns) and a highest of 1.060 V, 0.11 V above VDD (WBL4 and WBL12 at 190.5 ns,
+just after a CLK rise). Over the 240 ns after the first write, the worst line
+spends 97 ns below -20 mV, and the worst 96 ns above VDD + 20 mV, with WDRV
+low. The kicks relax on the cells' leakage: at the end of the run, 168 ns
+after the last WDRV fall, the low lines sit at -0.025 to 0.072 V and the high
+ones at 0.85 to 0.98 V. A line below VSS raises the access leakage of the
+cells on it that store a 1 on that side while it lasts. The leakage bench
+never writes, and takes its figure 1.8 us after its last clock edge, so the
+excursion does not reach standby_leakage. After a write, standby current can
+stay above that figure until the lines have relaxed; how long that takes was
+not measured past the 168 ns of this run. The excursion also costs energy
+after each write cycle, which the power bench includes. No change was made.

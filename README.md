@@ -33,68 +33,60 @@ The blocks and their device counts are listed in the table below. Each is one fi
 | block | count | devices each | function |
 |---|---:|---:|---|
 | bitcell | 256 | 8 | 8T cell, read stack RBL-RA(RWL)-RD(QB)-VSS |
-| array | 1 | 2,048 | 16 x 16 cells with cparasitic word-line and bit-line loads |
+| array | 1 | 2,048 | 16 x 16 cells; drawn, and simulated as its extraction in the macro benches |
 | row_decoder | 1 | 208 | static 4-to-16 from two 2-to-4 predecoders, RWL gated by RE |
 | wwl_driver | 16 | 33 | row latch, VDD or VWWL_LOW pull-up chosen by HI, NMOS pull-down |
 | read_column | 16 | 15 | RBL precharge, high and low keepers, skewed sense, read latch |
 | write_column | 16 | 20 | CS ? DIN : RDATA, WBL and WBLB drivers released outside WDRV |
 | word_check | 1 | 182 | word mux, XOR against DIN, DONE and DOUT latches |
-| write_timer | 1 | 94 | RE delay, precharge pulse, WDRV, WEN with t_short, HI |
-| sram256 | 1 | 3,620 | the macro |
+| write_timer | 1 | 102 | RE delay, precharge pulse, WDRV, WEN with t_short, HI |
+| sram256 | 1 | 3,628 | the macro |
 
 ## 2. Results
 
-Every figure below is from the schematic, with estimated wire loads, simulated by `signoff sim` on
-one bench at one corner (section 3 gives the command). None is from an extracted layout, since the
-array is not drawn yet. The results are given in the table below.
+The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
+place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
+schematics with estimated wire loads. The figures below were made by `signoff sim` on one bench at
+one corner, or by `signoff run` on the array's configuration. The full sign-off on the extracted
+macro was not run to its end in this tree (section 7). The results are given in the table below.
 
-| row | limit | figure | corner | run |
-|---|---|---|---|---|
-| function_typical (smoke.errors) | 0 | 0 | tt | smoke bench |
-| retry_typical (write cycles of the starved write) | 2 | 2 | tt | same bench run |
-| retry_typical_vdd_pulse | >= 0.84 V | 0.90 V | tt | same bench run |
-| read_access | <= 10 ns | 1.66 ns | ss_cold | read bench |
-| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | write_mc bench |
-| first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same bench run |
-| standby_leakage | <= 2 uA | 0.99 uA | ff_hot | leakage bench |
-| active_power | <= 100 uW | 58.7 uW | tt | power bench |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | each of the five | pattern bench |
-| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2, 0.87 V or more | each of the five | same bench runs |
-| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0 | each of the five | same bench runs |
-| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.934 V | ff_hot | halfselect_mc bench |
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| function_typical (smoke.errors) | 0 | 0 | tt | extracted array | smoke bench |
+| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.92 V | tt | extracted array | same run |
+| read_access | <= 10 ns | 1.47 ns | ss_cold | extracted array | read bench |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | tt, ss_cold, ff_hot | extracted array | pattern bench, 1 ns largest step |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0 | each of the five | extracted array | same runs |
+| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted loads | write_mc bench |
+| first_cycle_yield (stretch) | >= 0.9 | 0.95 | ss_cold | same | same run |
+| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.933 V | ff_hot | schematic, loads before extraction | halfselect_mc bench |
+| active_power | <= 100 uW | 55.2 uW | tt | schematic array | power bench |
+| far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array | array_read bench |
+
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
+applies. standby_leakage (0.99 uA at ff_hot on the schematic in the last full run) was not rerun on
+the extracted array.
 
 The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
-without mismatch (`--samples 0`, schematic) gives the figures in the table below. The last corner is
-a crossing of the specification's range, taken as ff_hot with temp = 0.
+without mismatch (`--samples 0`, schematic cell with the extracted line loads) gives the figures in
+the table below.
 
-| corner | first-cycle write time | t_short | half of t_short |
-|---|---:|---:|---:|
-| tt | 0.38 ns | 3.15 ns | 1.58 ns |
-| ss_cold | 1.16 ns | 4.57 ns | 2.29 ns |
-| ff_hot | 0.18 ns | 2.48 ns | 1.24 ns |
-| sf_cold | 0.76 ns | 3.56 ns | 1.78 ns |
-| fs_hot | 0.25 ns | 3.05 ns | 1.53 ns |
-| ff, 0.95 V, 0 C | 0.20 ns | 2.10 ns | 1.05 ns |
+| corner | first-cycle write time | t_short |
+|---|---:|---:|
+| tt | 0.55 ns | 3.15 ns |
+| ss_cold | 1.73 ns | 4.57 ns |
+| ff_hot | 0.24 ns | 2.48 ns |
+| sf_cold | 1.00 ns | 3.56 ns |
+| fs_hot | 0.35 ns | 3.04 ns |
 
-RE rises 1.83 ns after CLK at ff, 0.95 V, 0 C and 4.02 ns after it at ss_cold (read bench, schematic),
-so DOUT and DONE are held for at least 1.8 ns after CLK rise, and RE rises at least 1.0 ns after the
-latest address edge that the input window allows. The underdriven word line is within
-0.01 mV of VWWL_LOW half-way through t_short at ss_cold (write_mc bench).
-
-The crossings of the specification's range were run once outside CI, each with `signoff sim` on the
-schematic. Their results are given in the table below.
+The crossings of the specification's range that were run on the extracted array are given in the
+table below (`make crossings` holds the whole list).
 
 | run | corner | result |
 |---|---|---|
-| smoke | ff, 0.95 V, 0 C (ff_hot with temp = 0) | 0 errors, retry in 2 write cycles |
-| smoke | ff_hot with vdd = 0.86 | 0 errors, retry in 2 write cycles |
-| write_mc, 200 samples | sf_cold | 1 to 2 write cycles, 95% in the first |
-| halfselect_mc, 200 samples | fs_hot | 0 flips in 199 samples; sample 100 stopped with ngspice's 'timestep too small' and gave 0 flips when rerun by hand with reltol = 1e-4 |
-| pattern at 0.81 V and 25 MHz | each of the five | 0 errors |
-
-The leakage bench holds three macros in standby after a read of a 1 and an idle cycle. At ff_hot
-(schematic) the all-0 array draws 0.83 uA, the all-1 array 0.92 uA and the array with eight rows of
-each value 0.99 uA, which is the figure judged.
+| smoke, controller edges 0.79 ns after CLK | ff, 0.95 V, 0 C | 0 errors, RE 1.79 ns after CLK, 1.01 ns after the last input edge |
+| smoke | ff_hot with vdd = 0.86 | 0 errors, retry in 2 write cycles, second pulse 0.88 V |
+| halfselect_mc, 200 samples (loads before extraction) | fs_hot | 0 flips, smallest Q - QB 0.931 V |
 
 ## 3. Quick start
 
@@ -110,7 +102,8 @@ make test
 
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-list of open items, `signoff/pending`, which CI prints on every run. This first cut ends `SIGNOFF OPEN`.
+list of open items, `signoff/pending`, which CI prints on every run. The macro's configuration ends
+`SIGNOFF OPEN`, with the model, the controller's logic benches and flow, and the datasheet open.
 
 One bench at one corner, as the figures of section 2 were made, with `--samples 0` for a mismatch
 bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the crossings:
@@ -142,7 +135,9 @@ this order. They are described in the table below.
 The controller's outputs must settle at the macro's inputs 0.1 to 0.8 ns after the external CLK rise
 at every corner, clock-tree delay included, and the flow that hardens the controller must constrain
 them so. RE opens the read path a fixed delay after CLK, so a later ROW would read the old row and
-write its data back into the half-selected cells. A write of N write cycles takes N + 1
+write its data back into the half-selected cells. At the fastest point (ff, 0.95 V, 0 C), with the
+controller's edges placed 0.79 ns after CLK, RE rose 1.79 ns after CLK, 1.01 ns after the last input
+edge, and smoke passed (crossing run smoke_ff_cold_late, extracted array). A write of N write cycles takes N + 1
 clock cycles, because the read that confirms a pulse comes in the next cycle. The cycles are given
 in the table below.
 
@@ -159,23 +154,43 @@ The controller `sram_ctrl` (`rtl/sram_ctrl.sv`) registers a request, drives the 
 rdata, wfail and the write-cycle count. A write whose cell has not flipped after four pulses raises
 wfail and is reported as five write cycles.
 
-## 5. Simulation cost
+## 5. Layout and simulation cost
 
-The macro has 3,620 devices. In the CI run of `signoff run` on a clean clone, the smoke bench at tt
-took 5,631 accepted points and 444 s of ngspice analysis time, and the pattern bench at tt 27,852
-points and 2,077 s. One write_mc sample at ss_cold took 5.5 s and one halfselect_mc sample at ff_hot
-18.5 s.
+`layout/array.py` draws the 8T cell under the kit's logic rules and places it 16 x 16, mirrored so
+that neighbours share contacts. The cell is 4.22 x 1.60 um (6.75 um2, against 7 um2 planned and the
+kit's own 6T cell of 6.19 um2 under memory rules). The array with its two tap rows is 68.32 x 28.8 um
+(1,968 um2). `signoff run signoff/array.toml` passes DRC, LVS, extraction, its far-cell read row and
+its planted layout fault. The extracted wiring of a middle line is 10.1 fF on WBL, 12.2 fF on WBLB,
+8.5 fF on RBL, 25.1 fF on WWL and 16.5 fF on RWL, against the 10, 10, 10, 7 and 7 fF of the old
+estimates. The picture `doc/array_layout.png` is made by `layout/plot_array.py`.
 
-The whole `signoff run` took 4,870 s (81 minutes) of wall time on 8 cores in CI on a clean clone,
-which misses the 30-minute aim. The five pattern runs take about 31 minutes side by side. The tool
-then runs the low-supply stretch pattern, whose cycle is twice as long, alone for about 50 minutes.
+The tran settings of the co-simulated decks were compared on the 98-cycle pattern at tt (schematic
+array), as given in the table below. The write times are those of two cells over six writes.
+
+| setting | points | analysis | write times against the tight run |
+|---|---:|---:|---|
+| tight: 0.1 ns step, reltol 1e-4 | 77,021 | 4,719 s | reference |
+| 0.1 ns step (previous decks) | 38,048 | 2,315 s | +1 to +3.5% |
+| 1 ns largest step | 28,123 | 2,140 s | +1 to +3.5% |
+| 0.1 ns step, xtrtol 7 | 22,930 | 1,543 s | +2.5 to +8.6% |
+| 1 ns largest step, xtrtol 7 | 12,149 | 1,140 s | +5 to +14% |
+
+The 1 ns step with xtrtol 2, 3 or 7, and a 0.5 ns step with xtrtol 7, stopped with 'timestep too
+small' at tt or at other corners, and the 1 ns step alone stopped at sf_cold and fs_hot on the
+extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz, 0.2 ns for the
+25 MHz stretch) and the trtol of 1 that the d_cosim devices force. The longest CI run is the stretch
+pattern, which the sign-off tool starts only after every mismatch sample ahead of it in its row order
+has started, so the CI time is bounded by the sample benches plus that run. The CI wall time of this
+tree was not measured.
 
 ## 6. Layout of the repository
 
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, the sizes' reasons beside the devices |
-| sizing/ | numpy scripts that build the sizing tables, and the tables (generated) |
+| sizing/ | numpy scripts that build the sizing and line-load tables, and the tables (generated) |
+| layout/ | the array's gdstk script and its picture's generator |
+| crossings/ | configuration of the wire-cap against transistor crossings |
 | rtl/ | the controller sram_ctrl |
 | benches/ | ngspice decks of the sign-off benches; co-simulation top, programs and make fragment in benches/cosim and mk/ |
 | sram_measure/ | measurement code that the benches' post scripts run |
@@ -185,7 +200,9 @@ then runs the low-supply stretch pattern, whose cycle is twice as long, alone fo
 
 ## 7. Not done yet
 
-The array is not drawn, so every figure is from the schematic. The real-number model of the macro,
-the controller's logic bench and reset test, its OpenROAD flow, the datasheet, and the faults that
-guard them are not built. The pattern bench runs about 70 clock cycles, not 100, to keep CI inside its
-time limit. Every open item is listed with its reason in `signoff/pending`.
+The full `signoff run` of the macro on the extracted array, the leakage bench on it, the crossing
+runs of wire caps against transistor corners and of write_mc at sf_cold, and the halfselect_mc runs
+with the extracted loads were not run in this tree. The pattern at sf_cold and fs_hot was run only
+with a 1 ns largest step, which stopped. The real-number model of the macro, the controller's logic
+bench, reset test and OpenROAD flow, the datasheet, and the faults that guard them are not built.
+Every open item is listed with its reason in `signoff/pending`.
