@@ -44,7 +44,11 @@ XPO    dout0_one  0 cparasitic c=5f
 XPH    dout0_half 0 cparasitic c=5f
 
 .options acct klu method=gear
-.tran 1n 2u 0 10n
+* The operating point of three extracted macros stayed in gmin stepping past
+* the bench's 40 minutes, so the run starts from the initial conditions: the
+* stored data as given, every other node at 0 V. The read of row 3 checks
+* that the data were kept, and the 10 ns before it let the periphery settle.
+.tran 1n 2u 0 10n uic
 
 .control
 save clk rd dout0_zero dout0_one dout0_half xone.rwl3 i(vddz) i(vwlz) i(vddo) i(vwlo) i(vddh) i(vwlh)
