@@ -233,3 +233,19 @@ excursion does not reach standby_leakage. After a write, standby current can
 stay above that figure until the lines have relaxed; how long that takes was
 not measured past the 168 ns of this run. The excursion also costs energy
 after each write cycle, which the power bench includes. No change was made.
+
+19. Leakage operating point that did not finish
+-----------------------------------------------
+
+With the extracted array, the leakage bench, which holds three macros, stayed
+in ngspice's dynamic gmin stepping for its whole 40 minutes at ff_hot and gave
+no figure (a ``signoff sim`` run of the bench alone). One extracted macro alone took about 300 s of CPU to finish
+its operating point in the same deck, on a loaded machine, so three did not
+finish at all. Why the extracted netlist makes the operating point so much
+harder than the schematic was not found. The deck now skips the operating
+point (``uic``) and starts from its initial conditions: the stored data, and
+0 V on every other node. The read of row 3 in the first cycle still checks
+that the stored data were kept. Run by hand from the stopped run's deck with
+``uic`` added, the bench took 342 s of CPU and gave 0.997 uA at ff_hot
+(0.837, 0.947 and 0.997 uA for all 0, all 1 and the mixed array), against
+0.99 uA on the schematic before.
