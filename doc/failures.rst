@@ -249,3 +249,30 @@ that the stored data were kept. Run by hand from the stopped run's deck with
 ``uic`` added, the bench took 342 s of CPU and gave 0.997 uA at ff_hot
 (0.837, 0.947 and 0.997 uA for all 0, all 1 and the mixed array), against
 0.99 uA on the schematic before.
+
+20. Pattern run at sf_cold that stops
+-------------------------------------
+
+On the extracted array, the pattern at sf_cold stops with 'timestep too small'
+and gives no figure. In the CI script's run on a clean clone of commit 6922d75
+it stopped at 1.721 us, 1.04 ns after the CLK fall of cycle 86, where the write
+phase begins; the steps before it were 20 to 75 ps, and then collapsed to
+1.25e-22 s with no node or device named. The stretch pattern at sf_cold
+(0.81 V, 25 MHz, a run of ``make crossings``) stopped the same way at 3.026 us,
+6 ns after a CLK rise. The other four corners, and the stretch at tt, ran to
+the end with no error. The stop looks like that of entry 17 (a Newton iterate
+that goes NaN), but which device gives it was not found, and the extracted
+netlist has no node that is held by capacitors alone.
+
+Three deck settings were tried at sf_cold:
+
+1. A 1 ns largest step with the default reltol of 1e-3 (the decks before
+   commit 65daadc) stopped at sf_cold and at fs_hot.
+2. A step of period/200 (0.1 ns at 50 MHz), the deck now in CI, stopped at
+   sf_cold as above.
+3. reltol = 1e-4, the setting that ended entry 17's stop: see the end of this
+   entry.
+
+The four pattern rows (pattern_readback, pattern_write_cycles and the
+project's retry_pattern and retry_pattern_vdd_pulse) stay on the list of open
+items, with this entry as their reason.

@@ -79,14 +79,25 @@ the table below.
 | sf_cold | 1.00 ns | 3.56 ns |
 | fs_hot | 0.35 ns | 3.04 ns |
 
-The crossings of the specification's range that were run on the extracted array are given in the
-table below (`make crossings` holds the whole list).
+The crossings of the specification's range were run on the extracted array with `signoff sim`, one
+bench at one corner, outside CI (`make crossings` holds the list). Their results are given in the
+table below.
 
 | run | corner | result |
 |---|---|---|
 | smoke, controller edges 0.79 ns after CLK | ff, 0.95 V, 0 C | 0 errors, RE 1.79 ns after CLK, 1.01 ns after the last input edge |
 | smoke | ff_hot with vdd = 0.86 | 0 errors, retry in 2 write cycles, second pulse 0.88 V |
-| halfselect_mc, 200 samples (loads before extraction) | fs_hot | 0 flips, smallest Q - QB 0.931 V |
+| smoke, slow transistors, best-case wiring | ss_cold_bcs | 0 errors, retry in 2 write cycles, second pulse 0.877 V, RE 3.98 ns after CLK, 3.64 ns after the last input edge |
+| smoke, fast transistors, worst-case wiring | ff_hot_wcs | 0 errors, retry in 2 write cycles, second pulse 0.972 V, RE 1.97 ns after CLK, 1.63 ns after the last input edge |
+| write_mc, 200 samples | sf_cold | 1 to 2 write cycles, first-cycle yield 0.955, first-cycle write time 0.69 to 2.86 ns, t_short 3.26 to 3.93 ns |
+| halfselect_mc, 200 samples | fs_hot | 0 flips, smallest Q - QB 0.938 V |
+| smoke with the write bit lines saved | ff_hot | released bit lines from -0.131 to 1.060 V; they matter little for standby_leakage (Design failures, entry 18) |
+
+The wire-cap crossing corners are in `crossings/passives.toml`. Only the capacitors that the
+periphery's netlists place follow the wire-cap corner there; the extracted wiring of the array is a
+fixed value. The smoke run at ff, 0.95 V, 0 C with the controller's nominal edges (smoke_ff_cold) and
+the stretch pattern at the four corners other than tt are in `make crossings` but were not run in
+this tree.
 
 ## 3. Quick start
 
@@ -200,9 +211,20 @@ tree was not measured.
 
 ## 7. Not done yet
 
-The full `signoff run` of the macro on the extracted array, the leakage bench on it, the crossing
-runs of wire caps against transistor corners and of write_mc at sf_cold, and the halfselect_mc runs
-with the extracted loads were not run in this tree. The pattern at sf_cold and fs_hot was run only
-with a 1 ns largest step, which stopped. The real-number model of the macro, the controller's logic
-bench, reset test and OpenROAD flow, the datasheet, and the faults that guard them are not built.
-Every open item is listed with its reason in `signoff/pending`.
+The real-number model of the macro, the controller's logic bench, reset test and OpenROAD flow, the
+datasheet, and the faults that guard them are not built. Every open item is listed with its reason
+in `signoff/pending`.
+
+Of what is built, these were not done:
+
+- The CI aim of 240 core-minutes is not reached (section 5).
+- Starting from the initial conditions instead of an operating point ended the leakage bench's
+  stuck operating point (Design failures, entry 19). It was not tried in the other decks, whose
+  operating points finish.
+- No row checks the edges of WDRV. That WDRV now rises only in the write phase was seen on saved
+  waveforms of smoke and write_mc runs outside CI (design review, R3-1).
+- The excursion of the released write bit lines was measured in a smoke run. Standby straight after
+  a write was not simulated; the leakage bench starts from its stored state and writes nothing.
+- The drawn array is judged without mismatch. The two mismatch benches use the schematic cell with
+  the extracted line loads.
+- The crossings named at the end of section 2 were not run.
