@@ -197,7 +197,7 @@ circuit's runs, are listed in the table below.
        the row are half-selected.
      - The pattern bench at every corner (rows pattern_readback and
        pattern_write_cycles) and at 0.81 V, 25 MHz (stretch row).
-     - yes
+     - yes; the run at sf_cold stops (R4-4)
    * - R3-5
      - CI took 81 minutes against a 30-minute aim; the stretch pattern ran
        only after the five others.
@@ -283,3 +283,12 @@ below.
      - ``tests/faults/missing_wbl_via.patch``, a fault of the array's
        configuration that must fail LVS.
      - yes
+   * - R4-4
+     - On the extracted array, the pattern at sf_cold stops with 'timestep
+       too small' at 1.721 us, and at 0.81 V, 25 MHz at 3.026 us, so its
+       rows have no figure at that corner.
+     - serious
+     - Not found. Three deck settings were tried (design failure 20); the
+       four pattern rows are open items.
+     - The pattern bench at sf_cold, in CI.
+     - open

@@ -6,7 +6,8 @@ included, through adaptive write word-line (WWL) pulse width and voltage modulat
 cycle gives a short WWL pulse at the underdrive rail VWWL_LOW (VDD - 150 mV). A cell that has not
 flipped gets a WWL pulse at VDD for the whole write phase in the next cycle, at most four pulses in
 all. The half-selected columns of the row are written back with their own read-out, so a
-half-selected cell is rewritten with its own value. The macro works from 0.86 to 0.95 V and 0 to 85 C at 50 MHz.
+half-selected cell is rewritten with its own value. The macro works from 0.86 to 0.95 V and 0 to 85
+C at 50 MHz.
 
 The circuits are hand-written SPICE sized from gm/ID, delay, off-current and write-margin tables that
 numpy scripts build from ngspice sweeps. The write-cycle controller is synthesisable SystemVerilog and
@@ -46,26 +47,32 @@ The blocks and their device counts are listed in the table below. Each is one fi
 
 The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
-schematics with estimated wire loads. The figures below were made by `signoff sim` on one bench at
-one corner, or by `signoff run` on the array's configuration. The full sign-off on the extracted
-macro was not run to its end in this tree (section 7). The results are given in the table below.
+schematics; the mismatch benches load each line as the drawn array does. Unless the table says
+otherwise, each figure comes from the CI script's run on a clean clone of commit 6922d75 on this
+machine (`signoff run signoff/sram256.toml`, 8 cores). That run ended SIGNOFF FAIL, because the
+pattern at sf_cold stopped with 'timestep too small' (Design failures, entry 20); the four pattern
+rows are now open items. The results are given in the table below.
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| function_typical (smoke.errors) | 0 | 0 | tt | extracted array | smoke bench |
-| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.92 V | tt | extracted array | same run |
-| read_access | <= 10 ns | 1.47 ns | ss_cold | extracted array | read bench |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | tt, ss_cold, ff_hot | extracted array | pattern bench, 1 ns largest step |
-| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0 | each of the five | extracted array | same runs |
-| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted loads | write_mc bench |
-| first_cycle_yield (stretch) | >= 0.9 | 0.95 | ss_cold | same | same run |
-| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.933 V | ff_hot | schematic, loads before extraction | halfselect_mc bench |
-| active_power | <= 100 uW | 55.2 uW | tt | schematic array | power bench |
-| far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array | array_read bench |
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| function_typical (smoke.errors) | 0 | 0 | tt | extracted array |
+| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.921 V | tt | extracted array |
+| read_access | <= 10 ns | 1.47 ns (RE 4.05 ns after CLK) | ss_cold | extracted array |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | tt, ss_cold, ff_hot, fs_hot | extracted array |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | no figure: stopped at 1.721 us (open item) | sf_cold | extracted array |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.921, 0.880, 0.973, 0.971 V | tt, ss_cold, ff_hot, fs_hot | extracted array |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.827 V | tt | extracted array |
+| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted line loads |
+| first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same run |
+| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.939 V | ff_hot | schematic cell, extracted line loads |
+| standby_leakage | <= 2 uA | 0.997 uA | ff_hot | extracted array |
+| active_power | <= 100 uW | 53.5 uW | tt | extracted array |
+| array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
+| far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
 
-The macro has no feedback amplifier and no self-biased block, so no stability or start-up row
-applies. standby_leakage (0.99 uA at ff_hot on the schematic in the last full run) was not rerun on
-the extracted array.
+In the write_mc samples at ss_cold, the first-cycle write time ran from 1.23 to 3.81 ns and t_short
+from 4.17 to 5.09 ns. The macro has no feedback amplifier and no self-biased block, so no stability
+or start-up row applies.
 
 The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
 without mismatch (`--samples 0`, schematic cell with the extracted line loads) gives the figures in
@@ -85,19 +92,21 @@ table below.
 
 | run | corner | result |
 |---|---|---|
+| smoke | ff, 0.95 V, 0 C | 0 errors, retry in 2 write cycles, second pulse 0.973 V, RE 1.78 ns after CLK, 1.44 ns after the last input edge |
 | smoke, controller edges 0.79 ns after CLK | ff, 0.95 V, 0 C | 0 errors, RE 1.79 ns after CLK, 1.01 ns after the last input edge |
 | smoke | ff_hot with vdd = 0.86 | 0 errors, retry in 2 write cycles, second pulse 0.88 V |
 | smoke, slow transistors, best-case wiring | ss_cold_bcs | 0 errors, retry in 2 write cycles, second pulse 0.877 V, RE 3.98 ns after CLK, 3.64 ns after the last input edge |
 | smoke, fast transistors, worst-case wiring | ff_hot_wcs | 0 errors, retry in 2 write cycles, second pulse 0.972 V, RE 1.97 ns after CLK, 1.63 ns after the last input edge |
 | write_mc, 200 samples | sf_cold | 1 to 2 write cycles, first-cycle yield 0.955, first-cycle write time 0.69 to 2.86 ns, t_short 3.26 to 3.93 ns |
 | halfselect_mc, 200 samples | fs_hot | 0 flips, smallest Q - QB 0.938 V |
+| pattern, 0.81 V, 25 MHz | ss_cold, ff_hot, fs_hot | 0 errors, 2 write cycles at most, retried pulse 0.828, 0.829, 0.826 V |
+| pattern, 0.81 V, 25 MHz | sf_cold | no figure: stopped with 'timestep too small' at 3.026 us (Design failures, entry 20) |
 | smoke with the write bit lines saved | ff_hot | released bit lines from -0.131 to 1.060 V; they matter little for standby_leakage (Design failures, entry 18) |
 
 The wire-cap crossing corners are in `crossings/passives.toml`. Only the capacitors that the
 periphery's netlists place follow the wire-cap corner there; the extracted wiring of the array is a
-fixed value. The smoke run at ff, 0.95 V, 0 C with the controller's nominal edges (smoke_ff_cold) and
-the stretch pattern at the four corners other than tt are in `make crossings` but were not run in
-this tree.
+fixed value. The first row and the two rows at 0.81 V were run on commit 6922d75, the others on
+commit 65daadc, whose decks and netlists for these benches are the same.
 
 ## 3. Quick start
 
@@ -114,10 +123,12 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. The macro's configuration ends
-`SIGNOFF OPEN`, with the model, the controller's logic benches and flow, and the datasheet open.
+`SIGNOFF OPEN`, with the model, the controller's logic benches and flow, the datasheet, and the
+pattern rows (whose run at sf_cold stops) open.
 
-One bench at one corner, as the figures of section 2 were made, with `--samples 0` for a mismatch
-bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the crossings:
+One bench at one corner, as the crossings and the nominal-cell figures of section 2 were made, with
+`--samples 0` for a mismatch bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the
+crossings:
 
 ```
 make sim BENCH=smoke CORNER=tt
@@ -148,9 +159,9 @@ at every corner, clock-tree delay included, and the flow that hardens the contro
 them so. RE opens the read path a fixed delay after CLK, so a later ROW would read the old row and
 write its data back into the half-selected cells. At the fastest point (ff, 0.95 V, 0 C), with the
 controller's edges placed 0.79 ns after CLK, RE rose 1.79 ns after CLK, 1.01 ns after the last input
-edge, and smoke passed (crossing run smoke_ff_cold_late, extracted array). A write of N write cycles takes N + 1
-clock cycles, because the read that confirms a pulse comes in the next cycle. The cycles are given
-in the table below.
+edge, and smoke passed (crossing run smoke_ff_cold_late, extracted array). A write of N write cycles
+takes N + 1 clock cycles, because the read that confirms a pulse comes in the next cycle. The cycles
+are given in the table below.
 
 | cycle | RD WR FIRST | read phase | write phase |
 |---|---|---|---|
@@ -189,10 +200,33 @@ array), as given in the table below. The write times are those of two cells over
 The 1 ns step with xtrtol 2, 3 or 7, and a 0.5 ns step with xtrtol 7, stopped with 'timestep too
 small' at tt or at other corners, and the 1 ns step alone stopped at sf_cold and fs_hot on the
 extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz, 0.2 ns for the
-25 MHz stretch) and the trtol of 1 that the d_cosim devices force. The longest CI run is the stretch
-pattern, which the sign-off tool starts only after every mismatch sample ahead of it in its row order
-has started, so the CI time is bounded by the sample benches plus that run. The CI wall time of this
-tree was not measured.
+25 MHz stretch) and the trtol of 1 that the d_cosim devices force. On the extracted macro this step
+too stops at sf_cold (Design failures, entry 20).
+
+The CI script's run on a clean clone of commit 6922d75 took 6,358 s of wall time on this machine's 8
+cores and 473.3 core-minutes of CPU for `make all`, against an aim of 240 core-minutes. In its last
+50 minutes, other runs used the cores that it left idle. The previous tree's run took 5,513 s and
+394.4 core-minutes with a leakage bench that timed out after 40 minutes (Design failures, entry 19).
+The script prints each bench's cost from ngspice's own accounting, as given in the table below.
+
+| bench | runs | time points | analysis CPU, core-minutes | longest run, s |
+|---|---:|---:|---:|---:|
+| pattern | 6 | 212,084 | 301.8 | 3,153 |
+| halfselect_mc | 200 | 340,521 | 108.0 | 41 |
+| write_mc | 200 | 508,400 | 20.9 | 15 |
+| power | 1 | 7,361 | 10.2 | 611 |
+| smoke | 1 | 5,452 | 8.5 | 511 |
+| read | 1 | 773 | 2.1 | 123 |
+| leakage | 1 | 404 | 1.7 | 103 |
+| all | 410 | 1,074,995 | 453.2 | |
+
+The aim is not reached. The six pattern runs take two thirds of the CPU, at about 50 minutes each on
+a loaded machine, and the 400 mismatch samples most of the rest. The sign-off tool starts the runs
+of the macro in the order of its rows, so the stretch pattern, the last row, starts only after every
+mismatch sample has started. With five patterns in parallel, the samples share three cores for
+about 45 minutes, and the stretch then runs alone for about 50: the wall time is bounded by the
+samples plus one pattern run. The settings that would halve a pattern's cost stopped with
+'timestep too small' (above).
 
 ## 6. Layout of the repository
 
@@ -212,8 +246,8 @@ tree was not measured.
 ## 7. Not done yet
 
 The real-number model of the macro, the controller's logic bench, reset test and OpenROAD flow, the
-datasheet, and the faults that guard them are not built. Every open item is listed with its reason
-in `signoff/pending`.
+datasheet, and the faults that guard them are not built. The pattern rows are open because their run
+at sf_cold stops. Every open item is listed with its reason in `signoff/pending`.
 
 Of what is built, these were not done:
 
@@ -227,4 +261,6 @@ Of what is built, these were not done:
   a write was not simulated; the leakage bench starts from its stored state and writes nothing.
 - The drawn array is judged without mismatch. The two mismatch benches use the schematic cell with
   the extracted line loads.
-- The crossings named at the end of section 2 were not run.
+- The pattern at sf_cold, at 0.86 V and 50 MHz and at 0.81 V and 25 MHz, stops with 'timestep too
+  small' on the extracted array, and its cause was not found (Design failures, entry 20). The four
+  pattern rows are open items until it runs.
