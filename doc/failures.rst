@@ -255,14 +255,15 @@ that the stored data were kept. Run by hand from the stopped run's deck with
 
 On the extracted array, the pattern at sf_cold stops with 'timestep too small'
 and gives no figure. In the CI script's run on a clean clone of commit 6922d75
-it stopped at 1.721 us, 1.04 ns after the CLK fall of cycle 86, where the write
-phase begins; the steps before it were 20 to 75 ps, and then collapsed to
-1.25e-22 s with no node or device named. The stretch pattern at sf_cold
-(0.81 V, 25 MHz, a run of ``make crossings``) stopped the same way at 3.026 us,
-6 ns after a CLK rise. The other four corners, and the stretch at tt, ran to
-the end with no error. The stop looks like that of entry 17 (a Newton iterate
-that goes NaN), but which device gives it was not found, and the extracted
-netlist has no node that is held by capacitors alone.
+it stopped at 1.721 us, 1.04 ns after the CLK fall of cycle 86, where the
+write phase begins; the steps before it were 20 to 75 ps, and then collapsed
+to 1.25e-22 s with no node or device named. The stretch pattern at sf_cold
+(0.81 V, 25 MHz, a run of ``make crossings``) stopped the same way at 3.026
+us, 6 ns after a CLK rise. The CI run of commit e2a4c41 stopped at the same
+1.72104 us, so the stop repeats. The other four corners, and the stretch at
+tt, ran to the end with no error. The stop looks like that of entry 17 (a
+Newton iterate that goes NaN), but which device gives it was not found, and
+the extracted netlist has no node that is held by capacitors alone.
 
 Three deck settings were tried at sf_cold:
 
@@ -270,8 +271,15 @@ Three deck settings were tried at sf_cold:
    commit 65daadc) stopped at sf_cold and at fs_hot.
 2. A step of period/200 (0.1 ns at 50 MHz), the deck now in CI, stopped at
    sf_cold as above.
-3. reltol = 1e-4, the setting that ended entry 17's stop: see the end of this
-   entry.
+3. reltol = 1e-4, the setting that ended entry 17's stop, once with a 1 ns
+   largest step and once with the step of period/200 (``signoff sim`` of the
+   pattern at sf_cold, one run each, outside CI). Both were run at a low
+   priority beside a CI run, and both were ended by the bench's 120-minute
+   limit after about 70 minutes of CPU each, before they wrote any result. A
+   whole pattern run at the default reltol takes 49 to 53 minutes of CPU at
+   the other corners, so at reltol = 1e-4 a pattern run costs at least 30%
+   more, and whether it passes 1.721 us is not known. Six pattern runs at that
+   cost would push the CI run, already 106 minutes long, past 120 minutes.
 
 The four pattern rows (pattern_readback, pattern_write_cycles and the
 project's retry_pattern and retry_pattern_vdd_pulse) stay on the list of open
