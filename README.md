@@ -220,6 +220,10 @@ The script prints each bench's cost from ngspice's own accounting, as given in t
 | leakage | 1 | 404 | 1.7 | 103 |
 | all | 410 | 1,074,995 | 453.2 | |
 
+The CI script's run on a clean clone of commit e2a4c41, with the pattern rows open and two
+low-priority runs beside it, ended SIGNOFF OPEN after 6,491 s of wall time and 476.4 core-minutes,
+with the same time points in every bench.
+
 The aim is not reached. The six pattern runs take two thirds of the CPU, at about 50 minutes each on
 a loaded machine, and the 400 mismatch samples most of the rest. The sign-off tool starts the runs
 of the macro in the order of its rows, so the stretch pattern, the last row, starts only after every
