@@ -280,6 +280,8 @@ Three deck settings were tried at sf_cold:
    the other corners, so at reltol = 1e-4 a pattern run costs at least 30%
    more, and whether it passes 1.721 us is not known. Six pattern runs at that
    cost would push the CI run, already 106 minutes long, past 120 minutes.
+   The same two runs, started again at full priority, were stopped by hand
+   after 33 minutes of CPU, with no result, when the working session ended.
 
 The four pattern rows (pattern_readback, pattern_write_cycles and the
 project's retry_pattern and retry_pattern_vdd_pulse) stay on the list of open
