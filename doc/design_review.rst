@@ -197,7 +197,7 @@ circuit's runs, are listed in the table below.
        the row are half-selected.
      - The pattern bench at every corner (rows pattern_readback and
        pattern_write_cycles) and at 0.81 V, 25 MHz (stretch row).
-     - yes; the run at sf_cold stops (R4-4)
+     - yes
    * - R3-5
      - CI took 81 minutes against a 30-minute aim; the stretch pattern ran
        only after the five others.
@@ -288,7 +288,10 @@ below.
        too small' at 1.721 us, and at 0.81 V, 25 MHz at 3.026 us, so its
        rows have no figure at that corner.
      - serious
-     - Not found. Three deck settings were tried (design failure 20); the
-       four pattern rows are open items.
-     - The pattern bench at sf_cold, in CI.
-     - open
+     - A Newton iterate goes NaN; the device that starts it was not found.
+       Of the deck settings tried (design failure 20), rshunt = 1e12 ran
+       both runs at sf_cold through; the pattern deck now sets it, and the
+       four pattern rows are judged again.
+     - The pattern bench at sf_cold, in CI; the 0.81 V, 25 MHz run at
+       sf_cold among the crossings.
+     - yes

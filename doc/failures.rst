@@ -283,6 +283,88 @@ Three deck settings were tried at sf_cold:
    The same two runs, started again at full priority, were stopped by hand
    after 33 minutes of CPU, with no result, when the working session ended.
 
+More runs followed, each on one core at full priority, on a copy of commit
+70e433c whose pattern deck differed only in its options line (``signoff sim``
+of the pattern at sf_cold, or ngspice alone on the deck that it generated):
+
+4. itl4 = 100, ten times the default limit of Newton iterations at a time
+   point, stopped at the same 1.72104 us.
+5. The deck then in CI, with ``show all`` after the run, stopped at the same
+   time. After the stop the current of every device, PSP transistors,
+   capacitors, resistors and sources alike, read NaN, so a Newton iterate
+   had gone NaN, as in entry 17, although ngspice named no node here. Which
+   device gave the first NaN was not found.
+6. rshunt = 1e12, a 1 Tohm resistor from every node to ground, ran through.
+   At 0.86 V and 50 MHz: 0 errors over 28 checked reads, 28 writes of at
+   most 2 write cycles, the retried write in 2 cycles with a second pulse of
+   0.880 V, 35,285 points and 2,795 s of analysis, less than the 2,900 s that
+   the old deck took to reach its stop. The stretch at 0.81 V and 25 MHz also
+   ran through: 0 errors, at most 2 write cycles, second pulse 0.830 V,
+   38,452 points, 3,037 s.
+7. reltol = 3e-4 was stopped by hand after 57 minutes of CPU, by a mistake
+   in which process was ended, before it reached 1.721 us; it gave no result.
+8. reltol = 1e-4 with the step of period/200 ran to the end in 5,774 s of
+   analysis and 73,245 points, twice the cost of the rshunt run, but with 25
+   errors. Those errors came from its copy's co-simulation build, not from
+   the macro: that copy's path held a capital, so its controller library was
+   built with the stock shim (entry 21), and the controller's outputs went
+   wrong at 90 ns, the first write. With the same library, the rshunt deck
+   went wrong at the same point, and with a correct one the reltol deck did
+   not, in runs of the first 150 ns. The run therefore gives no figure, and
+   does not show whether reltol = 1e-4 avoids the stop. A second run, with a
+   1 ns largest step, used the same library and was stopped.
+
+The rshunt deck was set against the deck without it, at tt on the extracted
+array (``signoff sim`` of the pattern at tt, which runs the row at 50 MHz and
+the stretch, against the CI script's run on a clean clone of commit e2a4c41):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Run at tt
+     - Without rshunt (CI)
+     - With rshunt = 1e12
+   * - 0.9 V, 50 MHz: errors, most write cycles
+     - 0, 2
+     - 0, 2
+   * - 50 MHz: retried pulse, points
+     - 0.921421 V, 36,419
+     - 0.921444 V, 36,377
+   * - 0.81 V, 25 MHz: errors, retried pulse, points
+     - 0, 0.827292 V, 37,676
+     - 0, 0.827295 V, 37,662
+
+At sf_cold, up to the old deck's stop at 1.721 us, every saved controller
+signal of the two decks agreed at every 50 ps, and the retried pulse of WWL5
+peaked at 0.8794 V in both.
+
+The pattern deck now sets rshunt = 1e12. Why the shunt keeps the iterate
+finite was not shown: the likely reading is that it bounds the Newton update
+of the nodes that only off transistors hold, such as released write bit lines
+and the nodes inside off stacks, which conduct least at sf_cold. The run at
+sf_cold took about as long as the old deck's runs at the other corners. Its effect on the figures is small by
+construction: with a 10 fF line the shunt's time constant is 10 ms, 5,000
+times the length of the pattern, so a floating line drifts by at most 0.1 mV
+a microsecond, and a node held by an on transistor has tens of microsiemens
+against the shunt's 1 pS.
 The four pattern rows (pattern_readback, pattern_write_cycles and the
-project's retry_pattern and retry_pattern_vdd_pulse) stay on the list of open
-items, with this entry as their reason.
+project's retry_pattern and retry_pattern_vdd_pulse) are judged again in CI
+at every corner with this deck, and are no longer open items.
+
+21. Co-simulation built with the stock shim
+--------------------------------------------
+
+The build copies ngspice's d_cosim shim with 64-bit shifts (entry 4) and
+pointed vlnggen at the copy with a ``set sourcepath`` line in a .spiceinit.
+ngspice lowercases the values of ``set``, quoted or not, so in a checkout
+whose path held a capital (``/work/expA``) the copy's folder was not found and
+vlnggen compiled the stock shim without a word. The controller's outputs above
+bit 31 then came out wrong: in the pattern at sf_cold the write-cycle count
+read 5 and the finished flag rose at the first write, and the run ended with 25
+errors (entry 20, run 8). The CI runs and the crossings were built in paths
+without capitals; their vlnggen logs name the copy. The build now copies the
+shim into vlnggen's own folder, which is first on ngspice's sourcepath, and
+fails if vlnggen's log shows that another shim was compiled. Built so in the
+same path with the capital, the library gave the right controller outputs over
+the first 150 ns of the pattern at sf_cold.

@@ -27,7 +27,11 @@ $(COSIM_BUILD)/programs.svh: $(COSIM_BENCH)/make_program.py $(COSIM_PROGRAMS)
 # ------------------------------------------------------------------------------
 # The stock shim tests output bits with (1 << i), an int, so bits 32 and up of
 # the 38-bit output vector come out wrong. A copy with 64-bit shifts is made
-# here and put first on the ngspice sourcepath, where vlnggen looks for it.
+# here and copied into vlnggen's working folder, the first place on ngspice's
+# sourcepath where vlnggen looks for it. A sourcepath set in .spiceinit does
+# not serve: ngspice lowercases the values of 'set', so in a checkout whose
+# path holds a capital the build fell back on the stock shim without a word
+# (Design failures, entry 21). The build fails if the log shows another shim.
 
 $(COSIM_BUILD)/shim/verilator_shim.cpp: $(NGSPICE_SHIM)/verilator_shim.cpp
 	mkdir -p $(@D)
@@ -47,14 +51,17 @@ $(COSIM_BUILD)/sram256_cosim.so: $(COSIM_SOURCES) $(COSIM_BUILD)/programs.svh \
                                  $(COSIM_BUILD)/shim/verilator_shim.cpp
 	rm -rf $(COSIM_BUILD)/vlnggen
 	mkdir -p $(COSIM_BUILD)/vlnggen
-	printf 'set sourcepath = ( %s $$sourcepath )\n' $(abspath $(COSIM_BUILD)/shim) \
-	    > $(COSIM_BUILD)/vlnggen/.spiceinit
+	cp -P $(COSIM_BUILD)/shim/verilator_shim.cpp $(COSIM_BUILD)/shim/verilator_main.cpp \
+	    $(COSIM_BUILD)/shim/ngspice $(COSIM_BUILD)/vlnggen/
 	cd $(COSIM_BUILD)/vlnggen && ngspice vlnggen -- -Wall --top-module sram256_cosim \
 	    -I$(abspath $(COSIM_BUILD)) $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1 \
 	    || { cat vlnggen.log; exit 1; }
 	@if [ ! -f $(COSIM_BUILD)/vlnggen/.so ]; then \
 	    cat $(COSIM_BUILD)/vlnggen/vlnggen.log; \
 	    echo "cosim.mk: vlnggen made no shared object" >&2; exit 1; fi
+	@if ! grep -q -- '-o verilator_shim.o \.\./verilator_shim.cpp' $(COSIM_BUILD)/vlnggen/vlnggen.log; then \
+	    cat $(COSIM_BUILD)/vlnggen/vlnggen.log; \
+	    echo "cosim.mk: vlnggen did not compile the patched shim" >&2; exit 1; fi
 	mv $(COSIM_BUILD)/vlnggen/.so $@
 
 # ------------------------------------------------------------------------------

@@ -75,8 +75,8 @@ from 4.17 to 5.09 ns. The macro has no feedback amplifier and no self-biased blo
 or start-up row applies.
 
 The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
-without mismatch (`--samples 0`, schematic cell with the extracted line loads) gives the figures in
-the table below.
+without mismatch (`signoff sim` with `--samples 0` on commit 70e433c, schematic cell with the
+extracted line loads, one run at each corner) gives the figures in the table below.
 
 | corner | first-cycle write time | t_short |
 |---|---:|---:|
@@ -84,7 +84,7 @@ the table below.
 | ss_cold | 1.73 ns | 4.57 ns |
 | ff_hot | 0.24 ns | 2.48 ns |
 | sf_cold | 1.00 ns | 3.56 ns |
-| fs_hot | 0.35 ns | 3.04 ns |
+| fs_hot | 0.35 ns | 3.05 ns |
 
 The crossings of the specification's range were run on the extracted array with `signoff sim`, one
 bench at one corner, outside CI (`make crossings` holds the list). Their results are given in the
@@ -99,8 +99,9 @@ table below.
 | smoke, fast transistors, worst-case wiring | ff_hot_wcs | 0 errors, retry in 2 write cycles, second pulse 0.972 V, RE 1.97 ns after CLK, 1.63 ns after the last input edge |
 | write_mc, 200 samples | sf_cold | 1 to 2 write cycles, first-cycle yield 0.955, first-cycle write time 0.69 to 2.86 ns, t_short 3.26 to 3.93 ns |
 | halfselect_mc, 200 samples | fs_hot | 0 flips, smallest Q - QB 0.938 V |
-| pattern, 0.81 V, 25 MHz | ss_cold, ff_hot, fs_hot | 0 errors, 2 write cycles at most, retried pulse 0.828, 0.829, 0.826 V |
-| pattern, 0.81 V, 25 MHz | sf_cold | no figure: stopped with 'timestep too small' at 3.026 us (Design failures, entry 20) |
+| pattern, 0.81 V, 25 MHz, deck before rshunt | ss_cold, ff_hot, fs_hot | 0 errors, 2 write cycles at most, retried pulse 0.828, 0.829, 0.826 V |
+| pattern, 0.81 V, 25 MHz, deck before rshunt | sf_cold | no figure: stopped with 'timestep too small' at 3.026 us (Design failures, entry 20) |
+| pattern, 0.81 V, 25 MHz, deck with rshunt = 1e12 | sf_cold | 0 errors, 2 write cycles at most, retried pulse 0.830 V (Design failures, entry 20) |
 | smoke with the write bit lines saved | ff_hot | released bit lines from -0.131 to 1.060 V; they matter little for standby_leakage (Design failures, entry 18) |
 
 The wire-cap crossing corners are in `crossings/passives.toml`. Only the capacitors that the
@@ -123,8 +124,7 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. The macro's configuration ends
-`SIGNOFF OPEN`, with the model, the controller's logic benches and flow, the datasheet, and the
-pattern rows (whose run at sf_cold stops) open.
+`SIGNOFF OPEN`, with the model, the controller's logic benches and flow, and the datasheet open.
 
 One bench at one corner, as the crossings and the nominal-cell figures of section 2 were made, with
 `--samples 0` for a mismatch bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the
@@ -201,7 +201,8 @@ The 1 ns step with xtrtol 2, 3 or 7, and a 0.5 ns step with xtrtol 7, stopped wi
 small' at tt or at other corners, and the 1 ns step alone stopped at sf_cold and fs_hot on the
 extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz, 0.2 ns for the
 25 MHz stretch) and the trtol of 1 that the d_cosim devices force. On the extracted macro this step
-too stops at sf_cold (Design failures, entry 20).
+too stopped at sf_cold, when a Newton iterate went NaN, until the pattern deck put 1 Tohm from every
+node to ground (rshunt = 1e12, Design failures, entry 20).
 
 The CI script's run on a clean clone of commit 6922d75 took 6,358 s of wall time on this machine's 8
 cores and 473.3 core-minutes of CPU for `make all`, against an aim of 240 core-minutes. In its last
@@ -265,6 +266,6 @@ Of what is built, these were not done:
   a write was not simulated; the leakage bench starts from its stored state and writes nothing.
 - The drawn array is judged without mismatch. The two mismatch benches use the schematic cell with
   the extracted line loads.
-- The pattern at sf_cold, at 0.86 V and 50 MHz and at 0.81 V and 25 MHz, stops with 'timestep too
-  small' on the extracted array, and its cause was not found (Design failures, entry 20). The four
-  pattern rows are open items until it runs.
+- The pattern at sf_cold stopped with 'timestep too small' on the extracted array when a Newton
+  iterate went NaN. The pattern deck's rshunt = 1e12 lets it run, but which device gave the first
+  NaN was not found, and why the shunt prevents it was not shown (Design failures, entry 20).
