@@ -251,8 +251,8 @@ samples plus one pattern run. The settings that would halve a pattern's cost sto
 ## 7. Not done yet
 
 The real-number model of the macro, the controller's logic bench, reset test and OpenROAD flow, the
-datasheet, and the faults that guard them are not built. The pattern rows are open because their run
-at sf_cold stops. Every open item is listed with its reason in `signoff/pending`.
+datasheet, and the faults that guard them are not built. Every open item is listed with its reason
+in `signoff/pending`.
 
 Of what is built, these were not done:
 
@@ -268,4 +268,6 @@ Of what is built, these were not done:
   the extracted line loads.
 - The pattern at sf_cold stopped with 'timestep too small' on the extracted array when a Newton
   iterate went NaN. The pattern deck's rshunt = 1e12 lets it run, but which device gave the first
-  NaN was not found, and why the shunt prevents it was not shown (Design failures, entry 20).
+  NaN was not found, and why the shunt prevents it was not shown (Design failures, entry 20). Only
+  the pattern deck sets it. Whether reltol = 1e-4 would also avoid the stop is not known: its one
+  complete run was made with a co-simulation built with the wrong shim (Design failures, entry 21).
