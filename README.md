@@ -48,19 +48,17 @@ The blocks and their device counts are listed in the table below. Each is one fi
 The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
 schematics; the mismatch benches load each line as the drawn array does. Unless the table says
-otherwise, each figure comes from the CI script's run on a clean clone of commit 6922d75 on this
-machine (`signoff run signoff/sram256.toml`, 8 cores). That run ended SIGNOFF FAIL, because the
-pattern at sf_cold stopped with 'timestep too small' (Design failures, entry 20); the four pattern
-rows are now open items. The results are given in the table below.
+otherwise, each figure comes from the CI script's run on a clean clone of commit 0bc5ee2 on this
+machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF OPEN with only the parts
+listed in section 7 open. The results are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | function_typical (smoke.errors) | 0 | 0 | tt | extracted array |
 | retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.921 V | tt | extracted array |
 | read_access | <= 10 ns | 1.47 ns (RE 4.05 ns after CLK) | ss_cold | extracted array |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | tt, ss_cold, ff_hot, fs_hot | extracted array |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | no figure: stopped at 1.721 us (open item) | sf_cold | extracted array |
-| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.921, 0.880, 0.973, 0.971 V | tt, ss_cold, ff_hot, fs_hot | extracted array |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | all five | extracted array |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.921, 0.880, 0.973, 0.880, 0.971 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted array |
 | pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.827 V | tt | extracted array |
 | write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted line loads |
 | first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same run |
@@ -204,29 +202,29 @@ extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz
 too stopped at sf_cold, when a Newton iterate went NaN, until the pattern deck put 1 Tohm from every
 node to ground (rshunt = 1e12, Design failures, entry 20).
 
-The CI script's run on a clean clone of commit 6922d75 took 6,358 s of wall time on this machine's 8
-cores and 473.3 core-minutes of CPU for `make all`, against an aim of 240 core-minutes. In its last
-50 minutes, other runs used the cores that it left idle. The previous tree's run took 5,513 s and
-394.4 core-minutes with a leakage bench that timed out after 40 minutes (Design failures, entry 19).
-The script prints each bench's cost from ngspice's own accounting, as given in the table below.
+The CI script's run on a clean clone of commit 0bc5ee2, alone on this machine's 8 cores, took
+6,463 s of wall time in all. Its `make all` took 6,446 s of wall time and 473.1 core-minutes of
+CPU, against an aim of 240 core-minutes. The script prints each bench's cost from ngspice's own
+accounting, as given in the table below.
 
 | bench | runs | time points | analysis CPU, core-minutes | longest run, s |
 |---|---:|---:|---:|---:|
-| pattern | 6 | 212,084 | 301.8 | 3,153 |
-| halfselect_mc | 200 | 340,521 | 108.0 | 41 |
-| write_mc | 200 | 508,400 | 20.9 | 15 |
-| power | 1 | 7,361 | 10.2 | 611 |
-| smoke | 1 | 5,452 | 8.5 | 511 |
-| read | 1 | 773 | 2.1 | 123 |
-| leakage | 1 | 404 | 1.7 | 103 |
-| all | 410 | 1,074,995 | 453.2 | |
+| pattern | 6 | 215,401 | 305.9 | 3,134 |
+| halfselect_mc | 200 | 340,521 | 103.3 | 44 |
+| write_mc | 200 | 508,400 | 21.7 | 9 |
+| power | 1 | 7,361 | 10.3 | 620 |
+| smoke | 1 | 5,452 | 8.0 | 482 |
+| read | 1 | 773 | 2.0 | 120 |
+| leakage | 1 | 404 | 1.7 | 99 |
+| all | 410 | 1,078,312 | 453.0 | |
 
-The CI script's run on a clean clone of commit e2a4c41, with the pattern rows open and two
-low-priority runs beside it, ended SIGNOFF OPEN after 6,491 s of wall time and 476.4 core-minutes,
-with the same time points in every bench.
+The earlier CI runs of commits 6922d75 and e2a4c41, whose pattern at sf_cold stopped at 1.721 us
+before the deck set rshunt, took 6,358 s and 6,491 s of wall time and 473.3 and 476.4
+core-minutes. With rshunt the sf_cold pattern runs to its end in about the time that it used to take
+to reach its stop.
 
-The aim is not reached. The six pattern runs take two thirds of the CPU, at about 50 minutes each on
-a loaded machine, and the 400 mismatch samples most of the rest. The sign-off tool starts the runs
+The aim is not reached. The six pattern runs take two thirds of the CPU, at 49 to 53 minutes each on
+the loaded machine, and the 400 mismatch samples most of the rest. The sign-off tool starts the runs
 of the macro in the order of its rows, so the stretch pattern, the last row, starts only after every
 mismatch sample has started. With five patterns in parallel, the samples share three cores for
 about 45 minutes, and the stretch then runs alone for about 50: the wall time is bounded by the
