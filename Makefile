@@ -7,6 +7,10 @@ CONFIGS         := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON          ?= python3
 
 include mk/cosim.mk
+include mk/logic.mk
+include mk/flow.mk
+include mk/datasheet.mk
+include mk/model.mk
 
 .PHONY: all setup build layout ic tables test signoff sim crossings clean
 
@@ -57,7 +61,8 @@ sim: build
 # ------------------------------------------------------------------------------
 # About 400 core-minutes in all; each run keeps its own folder under
 # build/crossings. A cosim_delay of 650 ps puts the controller's edges about
-# 0.8 ns after CLK at ff, 0.95 V, 0 C, the late end of the input window.
+# 0.8 ns after CLK at ff, 0.95 V, 0 C, the late end of the input window, and
+# 2.25 ns puts them at the slow corner's 2.4 ns bound at ss_cold.
 
 CROSSINGS := build/crossings
 CROSS     := signoff sim signoff/sram256.toml
@@ -66,6 +71,8 @@ crossings: build
 	$(CROSS) smoke --corner ff_hot --at temp=0 --out $(CROSSINGS)/smoke_ff_cold
 	$(CROSS) smoke --corner ff_hot --at temp=0 --at cosim_delay=6.5e-10 --out $(CROSSINGS)/smoke_ff_cold_late
 	$(CROSS) smoke --corner ff_hot --at vdd=0.86 --out $(CROSSINGS)/smoke_ff_hot_low
+	$(CROSS) smoke --corner ss_cold --at cosim_delay=1e-11 --out $(CROSSINGS)/smoke_ss_cold_window_early
+	$(CROSS) smoke --corner ss_cold --at cosim_delay=2.25e-9 --out $(CROSSINGS)/smoke_ss_cold_window_late
 	signoff sim crossings/passives.toml smoke --corner ss_cold_bcs,ff_hot_wcs --out $(CROSSINGS)/smoke_passives
 	$(CROSS) write_mc --corner sf_cold --samples 200 --out $(CROSSINGS)/write_mc_sf_cold
 	$(CROSS) halfselect_mc --corner fs_hot --samples 200 --out $(CROSSINGS)/halfselect_mc_fs_hot
@@ -82,7 +89,7 @@ clean:
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
-	@for tool in ngspice verilator signoff git; do \
+	@for tool in ngspice verilator iverilog vvp yosys openroad signoff git; do \
 	    command -v $$tool > /dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT" >&2; exit 1; }

@@ -45,7 +45,7 @@ The findings of the first reading are listed in the table below.
        corners (recorded in the README); write_mc with 200 samples at
        ss_cold (row write_mismatch); the model bench at sf_cold.
      - yes, and the 200-sample crossing run at sf_cold was run once (1 to 2
-       write cycles); the model bench is not built yet
+       write cycles); the model bench runs at sf_cold in CI
    * - DR-3
      - CI cost under-counted; a 10 ps print step alone would take hours.
      - serious
@@ -66,7 +66,7 @@ The findings of the first reading are listed in the table below.
      - The controller's Verilator bench with a stub macro that needs 1, 2, 4
        pulses or never writes (``make ctrl-test``); the logic bench around
        the model later.
-     - stub bench yes, logic bench not yet
+     - yes, both
    * - DR-5
      - The fastest point is ff at 0.95 V and 0 C, where the RE delay set at
        ff_hot leaves little margin over the last address edge.
@@ -294,4 +294,74 @@ below.
        four pattern rows are judged again.
      - The pattern bench at sf_cold, in CI; the 0.81 V, 25 MHz run at
        sf_cold among the crossings.
+     - yes
+
+5. Findings on the model and the controller flow
+------------------------------------------------
+
+The faults found in the plan of the model, its bench and the controller's
+flow are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R5-1
+     - The model bench's macro write would simulate the schematic array,
+       since the macro top's own include lines bring it back, so the model
+       would be compared with the schematic.
+     - serious
+     - The bench lists every leaf block, builds the macro from the sign-off
+       netlist and the top's wiring alone, finds the storage nodes by name
+       and prints the array's kind, device and wiring-capacitor counts and
+       a hash of its text.
+     - The model bench at tt with and without the schematic key: array
+       signature 40cd654a6fc9 (7,628 wiring capacitors) against d2251816a3c9
+       (none), macro write time 0.487 ns against 0.315 ns.
+     - run outside CI
+   * - R5-2
+     - Cells that miss the first pulse have no first-cycle write time, so a
+       fit to the crossing times alone would put almost every write in one
+       pulse.
+     - serious
+     - The model holds the misses of each corner and direction as a count
+       of its 150 samples.
+     - Row model_first_cycle_share at every corner, in CI.
+     - yes
+   * - R5-3
+     - A model drawn from the corner's statistics gives almost only
+       one-pulse writes, so the controller's bench could not reach three or
+       four pulses or a failed write.
+     - serious
+     - The model can weaken chosen cells to need 1 to 4 pulses or never
+       write.
+     - Row logic_bench, which also fails if any pulse count or the failed
+       write is not reached; the planted fault
+       ``tests/faults/wfail_after_three_pulses.patch``.
+     - yes
+   * - R5-4
+     - The 0.8 ns output bound cannot be met at the kit's slow Liberty
+       corner and is not needed there.
+     - serious
+     - 0.1 to 0.8 ns at the fast Liberty corner, and at the slow one the
+       RE delay at ss_cold less the decoder's delay and a margin (2.4 ns,
+       derived in ``flow/constraint.sdc``).
+     - Rows flow_window_fast_early, flow_window_fast_late and
+       flow_window_slow_late; smoke outside CI with the controller's edges
+       at each bound.
+     - yes
+   * - R5-5
+     - A planted slip in the driver, column or timer moves the block samples
+       and the extracted macro alike, so model_agreement would not catch it.
+     - minor
+     - The planted model fault is aimed at the model's own row of the
+       largest write-cycle count.
+     - ``tests/faults/timer_first_slip.patch``, which must fail
+       model_write_cycles.
      - yes

@@ -372,3 +372,66 @@ shim into vlnggen's own folder, which is first on ngspice's sourcepath, and
 fails if vlnggen's log shows that another shim was compiled. Built so in the
 same path with the capital, the library gave the right controller outputs over
 the first 150 ns of the pattern at sf_cold.
+
+22. Smoke results read before a late controller had changed them
+----------------------------------------------------------------
+
+The smoke run at ss_cold with the controller's edges at the slow corner's
+bound (cosim_delay 2.25 ns, edges 2.39 ns after CLK) printed 4 errors and a
+retry of 1 write cycle. The macro was not at fault. The measurement read the
+controller's registered results 2 ns after each CLK rise, and they pass
+through the same co-simulation delay, so every result was read one cycle
+late. Read again from the same waveforms 3 ns after each edge, the run gave 0
+errors over 4 checked reads and the retry in 2 write cycles. The results hold
+for the whole cycle, so they are now read 5 ns after the edge.
+
+23. Logic bench scoreboard updated too early
+--------------------------------------------
+
+With requests back to back, a write taken on the edge where the previous
+write ended updated the bench's reference memory before the finished write's
+row had been checked, and the first logic bench reported 60 false mismatches.
+The reference memory is now updated after that edge's checks.
+
+24. Row decoder measures evaluated twice
+----------------------------------------
+
+The deck that measures the row decoder's address-to-select delay at ss_cold
+first had a ``.control`` block with ``run``. ngspice then evaluated the
+measures a second time, and the derived ones (the largest of several delays)
+printed ``failed`` with "insertnumber: fails". Without the ``.control`` block
+each measure is evaluated once.
+
+25. Known bits taken as unknown by the model
+--------------------------------------------
+
+The model first tested its inputs with ``$isunknown``. In Icarus 13 it
+returned true on concatenations of known bits (``{1'b1, 1'b1, 1'b1}``), so
+every cycle counted as a bad input and each write made its cells unknown. The
+model now tests for unknown bits with ``(^value) === 1'bx``.
+
+26. Model storage reset after the bench had filled it
+-----------------------------------------------------
+
+The model drew its cells' write times at time 0 and cleared the storage in
+the same block, which could run after the testbench's ``fill``, so reads
+returned X. The storage now starts unknown by its declaration, and the draw
+leaves it alone.
+
+27. Model samples too costly over a whole cycle
+-----------------------------------------------
+
+The first sample deck of the model bench ran each pulse over a whole clock
+cycle and took 5.4 to 6.8 s a sample. A largest step of 0.5 or 1 ns cut the
+points but moved the first-pulse write time by -6 to -15% against a reference
+run (0.02 ns step, reltol 1e-4). The deck now starts late in the read phase
+with the timer's write-request latch set by ``.ic``. Its write times agree
+with the whole-cycle run within 0.1%, at 4.3 s a sample.
+
+28. Model runs emptied by the next corner's run
+-----------------------------------------------
+
+Separate ``signoff sim`` calls of the model bench share one output folder and
+empty it, so a corner started later deleted an earlier corner's logs, from
+which the corner table is fitted. Each corner's run now has its own folder
+(``--out build/model/CORNER``, as ``make model-bench`` does).

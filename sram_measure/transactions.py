@@ -16,9 +16,11 @@ DATA_BITS    = 4
 COUNT_BITS   = 3
 WORDS        = 1 << ADDRESS_BITS
 
-# monitors change about 0.3 ns after the rising edge
+# monitors change about 0.3 ns after the rising edge. The results are
+# registered and hold for the cycle, so they are read 5 ns after it, late
+# enough for a controller whose edges sit at the slow corner's 2.4 ns bound.
 SAMPLE_BEFORE = 1e-9
-SAMPLE_AFTER  = 2e-9
+SAMPLE_AFTER  = 5e-9
 
 # a write that raised wfail counts as the longest
 FAILED_WRITE_CYCLES = 5

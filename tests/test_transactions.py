@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from sram_measure.transactions import (Operation, ProgramError, TransactionError, check_transactions,
-                                       count_operations, measure_retry, parse_program, read_program)
+from sram_measure.transactions import (SAMPLE_AFTER, Operation, ProgramError, TransactionError,
+                                       check_transactions, count_operations, measure_retry,
+                                       parse_program, read_program)
 from synthetic import Run
 
 CASES = Path(__file__).parent / "cases"
@@ -91,7 +92,7 @@ def test_failed_write_is_one_error_and_five_cycles():
     assert result.unchecked_reads == 1
 
 
-@pytest.mark.parametrize("after_last_edge, errors", [(3e-9, 1), (1e-9, 2)])
+@pytest.mark.parametrize("after_last_edge, errors", [(SAMPLE_AFTER + 1e-9, 1), (SAMPLE_AFTER - 1e-9, 2)])
 def test_run_cut_short_counts_reads_never_completed(after_last_edge, errors):
     run = Run(program("readback.txt"))
     result = check(run, end=run.edge_time(run.last_edge) + after_last_edge)

@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# model.mk  real-number model: lint, corner table and histograms
+# ------------------------------------------------------------------------------
+
+MODEL_RUNS    ?= build/model
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+MODEL_JOBS    ?= 4
+
+.PHONY: model-lint model-bench model-table histograms
+
+# the model also compiles in Icarus, which the controller's bench uses
+model-lint:
+	verilator --lint-only -Wall -Imodel model/sram256_model.sv
+	iverilog -g2012 -I model -o /dev/null model/sram256_model.sv benches/model/model_tb.sv
+
+test: model-lint
+
+# model bench at every corner, one corner a run, about 10 core-minutes each
+model-bench: build
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(MODEL_JOBS) -I{} \
+	    signoff sim signoff/sram256.toml model --corner {} --out $(MODEL_RUNS)/{}
+
+# corner table from the logs of a model bench run, e.g. make model-table MODEL_RUNS=build/model
+model-table:
+	$(PYTHON) model/make_table.py $(addprefix $(MODEL_RUNS)/,$(MODEL_CORNERS))
+
+histograms:
+	$(PYTHON) model/make_histograms.py --output doc/write_cycles.csv

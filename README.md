@@ -11,7 +11,11 @@ C at 50 MHz.
 
 The circuits are hand-written SPICE sized from gm/ID, delay, off-current and write-margin tables that
 numpy scripts build from ngspice sweeps. The write-cycle controller is synthesisable SystemVerilog and
-runs inside ngspice through d_cosim and Verilator.
+runs inside ngspice through d_cosim and Verilator. A real-number SystemVerilog model of the macro,
+fitted at each corner from mismatch samples of the cell with its driver, column and timer, stands in
+for the macro in the controller's Icarus testbench. The controller is taken through the kit's stock
+OpenROAD flow, and the datasheet (`doc/datasheet/sram256.rst`) is built by Python from the sign-off
+figures.
 
 ## 1. Block diagram
 
@@ -50,7 +54,7 @@ place of the schematic array. The other blocks, and the cell of the two mismatch
 schematics; the mismatch benches load each line as the drawn array does. Unless the table says
 otherwise, each figure comes from the CI script's run on a clean clone of commit 0bc5ee2 on this
 machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF OPEN with only the parts
-listed in section 7 open. The results are given in the table below.
+listed in section 8 open. The results are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -67,6 +71,28 @@ listed in section 7 open. The results are given in the table below.
 | active_power | <= 100 uW | 53.5 uW | tt | extracted array |
 | array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
 | far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
+
+The model, logic and flow rows below were not part of that run. Their figures come from `signoff
+sim` runs of one bench, made on the work tree of commit 9a7aa1e with the new files not yet
+committed (`make model-bench` into build/model/CORNER, and `signoff sim signoff/sram256.toml logic`
+and `flow`), as given in the table below.
+
+| row | limit | figure | corner | source |
+|---|---|---|---|---|
+| model_agreement | <= 15% | 7.3, 2.1, 11.7, 3.4, 12.0% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
+| model_first_cycle_share (project) | <= 2 points | 0, 0.22, 0, 0.16, 0 points | same | model against 150 schematic-cell samples |
+| model_write_cycles (project) | 1 to 4 | 1, 2, 1, 2, 1 | same | model |
+| logic_bench | 0 failures | 0 in 59,734 checks | tt | controller RTL against the model, Icarus |
+| logic_reset | 0 unknowns | 0 in 2,225 checks | tt | controller RTL, Icarus |
+| flow_routed | 0 violations | 0 | kit's corners | routed controller |
+| flow_slack_slow, flow_slack_fast | >= 0 ns | 0.452 ns (hold), 0.187 ns (hold) | kit's slow and fast Liberty | routed controller, 5% derate |
+| flow_window_fast_early, flow_window_fast_late (project) | 0.1 to 0.8 ns | 0.303 to 0.346 ns | kit's fast Liberty | routed controller |
+| flow_window_slow_late (project) | <= 2.4 ns | 0.822 ns | kit's slow Liberty | routed controller |
+
+The kit's Liberty corners are 1.08 V at 125 C and 1.32 V at -40 C, above the macro's supply of 0.86
+to 0.95 V, so the flow rows give the controller's timing at the kit's corners only. At the macro's
+own corners the window is shown by smoke runs with the controller's edges placed at each bound, on
+the extracted array outside CI (`make crossings`), as given in section 4.
 
 In the write_mc samples at ss_cold, the first-cycle write time ran from 1.23 to 3.81 ns and t_short
 from 4.17 to 5.09 ns. The macro has no feedback amplifier and no self-biased block, so no stability
@@ -121,8 +147,18 @@ make test
 
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-list of open items, `signoff/pending`, which CI prints on every run. The macro's configuration ends
-`SIGNOFF OPEN`, with the model, the controller's logic benches and flow, and the datasheet open.
+list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
+is built, and the list holds no row.
+
+The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
+They are rebuilt as follows: the model bench at every corner into build/model (about 13 core-minutes
+a corner), the table from those runs, the histograms from the model, and the datasheet from the
+figures copied from a whole sign-off run.
+
+```
+make model-bench model-table histograms
+make datasheet-values datasheet
+```
 
 One bench at one corner, as the crossings and the nominal-cell figures of section 2 were made, with
 `--samples 0` for a mismatch bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the
@@ -157,7 +193,12 @@ at every corner, clock-tree delay included, and the flow that hardens the contro
 them so. RE opens the read path a fixed delay after CLK, so a later ROW would read the old row and
 write its data back into the half-selected cells. At the fastest point (ff, 0.95 V, 0 C), with the
 controller's edges placed 0.79 ns after CLK, RE rose 1.79 ns after CLK, 1.01 ns after the last input
-edge, and smoke passed (crossing run smoke_ff_cold_late, extracted array). A write of N write cycles
+edge, and smoke passed (crossing run smoke_ff_cold_late, extracted array). At ss_cold the bound is
+2.4 ns (section 6). With the controller's edges 2.39 ns after CLK there, RE rose 4.02 ns after CLK,
+1.64 ns after the last input edge, and smoke passed with 0 errors over 4 checked reads and the retry
+in 2 write cycles (crossing run smoke_ss_cold_window_late, extracted array, on the work tree of commit
+9a7aa1e with the result sampling of Design failures, entry 22). With the edges 0.15 ns after CLK at
+ss_cold, smoke also passed (smoke_ss_cold_window_early). A write of N write cycles
 takes N + 1 clock cycles, because the read that confirms a pulse comes in the next cycle. The cycles
 are given in the table below.
 
@@ -231,7 +272,54 @@ about 45 minutes, and the stretch then runs alone for about 50: the wall time is
 samples plus one pattern run. The settings that would halve a pattern's cost stopped with
 'timestep too small' (above).
 
-## 6. Layout of the repository
+## 6. Model and controller flow
+
+The model `model/sram256_model.sv` has the macro's pins and cycle. It takes its inputs at RE rise,
+latches DOUT and DONE at CLK fall, and gives the write phase a pulse at VWWL_LOW for t_short when
+FIRST is taken, or at VDD up to the next CLK rise when DONE is low. Each cell holds, for each
+direction, a first-pulse and a later-pulse write time drawn from a lognormal law, or a miss. The
+misses are drawn from their count in the samples, because a cell that missed the first pulse has no
+first-pulse write time to fit. A pulse flips a cell whose write time fits in it, so the model decides
+how many pulses each write takes. Chosen cells can be made to need exactly 1 to 4 pulses or never to
+write (`weaken`), which the controller's testbench uses. A supply out of range, a WSEL that is not
+one-hot, or an unknown input gives unknown outputs.
+
+The corner table `model/sram256_corners.svh` is generated from the model bench's logs. The model
+bench (`benches/model/model_bench.py`) runs at each corner through the sign-off netlist. It runs 150
+fixed-seed samples of the schematic cell with its real driver, column and timer and the extracted
+line loads, each with a first and a later pulse in both directions on the same seed, and fits the
+table. It then builds the whole macro from the sign-off netlist and the top's wiring alone and writes
+one nominal cell, so the drawn array's extraction is simulated, and it prints which array it was
+(kind, device and wiring-capacitor counts, a hash of its text). At tt, the layout key gave array
+hash 40cd654a6fc9 with 7,628 wiring capacitors and a write time of 0.487 ns, and `--schematic` gave
+d2251816a3c9 with none and 0.315 ns. Last, it runs the model with the new fit and prints
+first_cycle_error_pct, the model's first-cycle share against the samples', and the model's largest
+write-cycle count. A bench costs 12 to 13 core-minutes a corner, nine tenths of it in the samples.
+
+The write-cycle histograms (`make histograms`, `doc/write_cycles.csv`, model) come from 10,000 random
+writes and a March C- over the 64 words at each corner. Every write took one write cycle at tt,
+ff_hot and fs_hot. At ss_cold and sf_cold, 273 of the 10,000 random writes and 14 of the 320 march
+writes took two. These two corners give the same histogram, because their cells are drawn from the
+same seed and their miss counts pick the same cells.
+
+The controller's testbench (`benches/logic`, Icarus) drives `sram_ctrl` against the model at tt with
+weakened cells, with the controller's edges reaching the model 0.1 ns and then 0.8 ns after CLK. In
+each run, 22 directed requests and 2,000 random ones (fixed seed) are checked against a reference
+memory. Together the runs made 1,742 writes of one pulse, 66 of two, 90 of three, 66 of four and 94
+that failed, and the bench fails if any of these counts is zero. The reset test checks every output
+for unknown bits while reset is held and after it is released, with the registers starting unknown.
+
+The flow (`flow/run_flow.py`) takes the controller through the kit's stock OpenROAD flow at a 20 ns
+clock with a 5% derate, at the kit's slow and fast Liberty corners, and judges the routed result one
+corner at a time. The macro-side outputs must arrive 0.1 to 0.8 ns after the external CLK rise at the
+fast corner, clock tree included. At the slow corner the bound is the RE delay at ss_cold (3.98 ns,
+the lesser of the read bench and the ss_cold_bcs crossing) less the row decoder's address-to-select
+delay there (0.99 ns, `make decoder-delay`, schematic) and 0.5 ns of margin, rounded down to 2.4 ns.
+DOUT and DONE are held until RE rises, at least 1.8 ns after CLK, which the input constraints use.
+The routed controller has 173 cells and 2,974 um2 of cell area, in a die of 14,104 um2, and its flow
+takes about a minute.
+
+## 7. Layout of the repository
 
 | folder | content |
 |---|---|
@@ -240,19 +328,18 @@ samples plus one pattern run. The settings that would halve a pattern's cost sto
 | layout/ | the array's gdstk script and its picture's generator |
 | crossings/ | configuration of the wire-cap against transistor crossings |
 | rtl/ | the controller sram_ctrl |
-| benches/ | ngspice decks of the sign-off benches; co-simulation top, programs and make fragment in benches/cosim and mk/ |
-| sram_measure/ | measurement code that the benches' post scripts run |
+| model/ | the real-number model, its corner table (generated) and their generators |
+| flow/ | the controller's OpenROAD flow script, settings and constraints |
+| benches/ | ngspice decks of the sign-off benches; co-simulation top, programs and make fragment in benches/cosim and mk/; the model bench in benches/model; the controller's Icarus testbench and reset test in benches/logic |
+| sram_measure/ | measurement code that the benches' post scripts run, and the datasheet's generator |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, the write-cycle histograms (generated) and the datasheet (generated, in doc/datasheet) |
 
-## 7. Not done yet
+## 8. Not done yet
 
-The real-number model of the macro, the controller's logic bench, reset test and OpenROAD flow, the
-datasheet, and the faults that guard them are not built. Every open item is listed with its reason
-in `signoff/pending`.
-
-Of what is built, these were not done:
+Every part of the specification is built, and `signoff/pending` holds no row. Of what is built,
+these were not done:
 
 - The CI aim of 240 core-minutes is not reached (section 5).
 - Starting from the initial conditions instead of an operating point ended the leakage bench's
@@ -269,3 +356,13 @@ Of what is built, these were not done:
   NaN was not found, and why the shunt prevents it was not shown (Design failures, entry 20). Only
   the pattern deck sets it. Whether reltol = 1e-4 would also avoid the stop is not known: its one
   complete run was made with a co-simulation built with the wrong shim (Design failures, entry 21).
+- The model's nominal first-cycle write time is below the extracted macro's at every corner, by 7 to
+  12% at tt, ff_hot and fs_hot against a limit of 15%. The samples' line loads hold the other cells'
+  device capacitance at its ss_cold charge, which may be the cause. This was not checked.
+- Before CI, the planted model fault was run with `signoff sim` at ss_cold alone, where it gave a
+  largest write-cycle count of 5. The sign-off run judges it at every corner.
+- The flow's budgets on the system-side ports (inputs arriving from 0 to 4 ns after CLK, outputs
+  needed 4 ns before the next edge) are the project's own choice, since the processor side is not
+  specified.
+- The model has no half-select disturb and no read failure, since neither the half-select nor the
+  read benches showed one.
