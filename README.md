@@ -52,9 +52,11 @@ The blocks and their device counts are listed in the table below. Each is one fi
 The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
 schematics; the mismatch benches load each line as the drawn array does. Unless the table says
-otherwise, each figure comes from the CI script's run on a clean clone of commit 0bc5ee2 on this
-machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF OPEN with only the parts
-listed in section 8 open. The results are given in the table below.
+otherwise, each figure comes from the CI script's run on a clean clone of commit 8f6dcd8 on this
+machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF PASS with no open item,
+every planted fault caught. The figures of the rows in the first table below are the same as in the
+CI run of commit 0bc5ee2, the one before the model, the controller's benches and flow were added.
+The results are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -72,10 +74,10 @@ listed in section 8 open. The results are given in the table below.
 | array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
 | far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
 
-The model, logic and flow rows below were not part of that run. Their figures come from `signoff
-sim` runs of one bench, made on the work tree of commit 9a7aa1e with the new files not yet
-committed (`make model-bench` into build/model/CORNER, and `signoff sim signoff/sram256.toml logic`
-and `flow`), as given in the table below.
+The model, logic and flow rows come from the same CI run of commit 8f6dcd8. Their figures are the
+same as those of the `signoff sim` runs of one bench that fitted the committed corner table (`make
+model-bench` into build/model/CORNER, on the work tree of commit 9a7aa1e with the new files not yet
+committed). They are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -148,7 +150,9 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built, and the list holds no row.
+is built, the list holds no row, and the CI run of commit 8f6dcd8 ended SIGNOFF PASS on both
+configurations. Under the planted model fault the model's largest write-cycle count was 5 at ss_cold
+and sf_cold in that run, and the planted logic fault gave 294 failures of the logic bench.
 
 The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
 They are rebuilt as follows: the model bench at every corner into build/model (about 13 core-minutes
@@ -243,34 +247,35 @@ extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz
 too stopped at sf_cold, when a Newton iterate went NaN, until the pattern deck put 1 Tohm from every
 node to ground (rshunt = 1e12, Design failures, entry 20).
 
-The CI script's run on a clean clone of commit 0bc5ee2, alone on this machine's 8 cores, took
-6,463 s of wall time in all. Its `make all` took 6,446 s of wall time and 473.1 core-minutes of
-CPU, against an aim of 240 core-minutes. The script prints each bench's cost from ngspice's own
-accounting, as given in the table below.
+The CI script's run on a clean clone of commit 8f6dcd8, alone on this machine's 8 cores, took
+7,830 s of wall time in all. Its `make all` took 7,819 s of wall time and 569.6 core-minutes of
+CPU, against an aim of 240 core-minutes. The script prints each ngspice deck's cost from ngspice's
+own accounting, as given in the table below.
 
 | bench | runs | time points | analysis CPU, core-minutes | longest run, s |
 |---|---:|---:|---:|---:|
-| pattern | 6 | 215,401 | 305.9 | 3,134 |
-| halfselect_mc | 200 | 340,521 | 103.3 | 44 |
+| pattern | 6 | 215,401 | 290.0 | 2,937 |
+| halfselect_mc | 200 | 340,521 | 92.8 | 37 |
 | write_mc | 200 | 508,400 | 21.7 | 9 |
-| power | 1 | 7,361 | 10.3 | 620 |
-| smoke | 1 | 5,452 | 8.0 | 482 |
-| read | 1 | 773 | 2.0 | 120 |
-| leakage | 1 | 404 | 1.7 | 99 |
-| all | 410 | 1,078,312 | 453.0 | |
+| power | 1 | 7,361 | 10.2 | 612 |
+| smoke | 1 | 5,452 | 8.2 | 495 |
+| read | 1 | 773 | 2.0 | 121 |
+| leakage | 1 | 404 | 1.7 | 100 |
+| all | 410 | 1,078,312 | 426.6 | |
 
-The earlier CI runs of commits 6922d75 and e2a4c41, whose pattern at sf_cold stopped at 1.721 us
-before the deck set rshunt, took 6,358 s and 6,491 s of wall time and 473.3 and 476.4
-core-minutes. With rshunt the sf_cold pattern runs to its end in about the time that it used to take
-to reach its stop.
+The model bench is a command and prints its own cost. In the same run it took 5.5 to 6.2
+core-minutes of samples and 1.2 to 1.6 of macro write a corner, 61.8 core-minutes over the five
+corners, and the planted model fault runs it once more at every corner. The logic bench takes a few
+seconds and the flow about a minute. The faults took 2,150 s of wall time at the end of the run.
+The CI runs of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and
+those of commits 6922d75 and e2a4c41 6,358 s and 6,491 s.
 
-The aim is not reached. The six pattern runs take two thirds of the CPU, at 49 to 53 minutes each on
-the loaded machine, and the 400 mismatch samples most of the rest. The sign-off tool starts the runs
-of the macro in the order of its rows, so the stretch pattern, the last row, starts only after every
-mismatch sample has started. With five patterns in parallel, the samples share three cores for
-about 45 minutes, and the stretch then runs alone for about 50: the wall time is bounded by the
-samples plus one pattern run. The settings that would halve a pattern's cost stopped with
-'timestep too small' (above).
+The aim is not reached. The six pattern runs take half of the CPU, at up to 49 minutes each on the
+loaded machine, the 400 mismatch samples a fifth, and the model bench with its fault another fifth.
+The sign-off tool starts the runs of the macro in the order of its rows, so the stretch pattern
+starts only after every mismatch sample has started and then runs almost alone, and the planted
+faults run after every row: the wall time is bounded by the samples, one pattern run and the
+faults. The settings that would halve a pattern's cost stopped with 'timestep too small' (above).
 
 ## 6. Model and controller flow
 
@@ -359,8 +364,6 @@ these were not done:
 - The model's nominal first-cycle write time is below the extracted macro's at every corner, by 7 to
   12% at tt, ff_hot and fs_hot against a limit of 15%. The samples' line loads hold the other cells'
   device capacitance at its ss_cold charge, which may be the cause. This was not checked.
-- Before CI, the planted model fault was run with `signoff sim` at ss_cold alone, where it gave a
-  largest write-cycle count of 5. The sign-off run judges it at every corner.
 - The flow's budgets on the system-side ports (inputs arriving from 0 to 4 ns after CLK, outputs
   needed 4 ns before the next edge) are the project's own choice, since the processor side is not
   specified.
