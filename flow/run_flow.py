@@ -6,7 +6,6 @@
 import argparse
 import json
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -15,6 +14,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sram_measure.figures import read_figures  # noqa: E402
+
 FLOW = ROOT / "flow"
 DESIGN = "sram_ctrl"
 PLATFORM = "ihp-sg13g2"
@@ -24,8 +27,6 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 MACRO_OUTPUTS = 15
-
-FIGURE = re.compile(r"^([a-z_]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)$")
 
 
 class FlowError(Exception):
@@ -38,17 +39,7 @@ class FlowError(Exception):
 
 def parse_figures(text, names):
     """Figures printed as 'name = number'; every name must appear once."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in figures:
-                raise FlowError(f"figure {match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise FlowError("figures missing: " + ", ".join(missing))
-    return figures
+    return read_figures(text, names, error=FlowError)
 
 
 def count_drc_report(text):

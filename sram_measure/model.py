@@ -11,6 +11,7 @@ from typing import Sequence
 
 import numpy as np
 
+from . import figures as printed
 from .waves import crossings
 
 
@@ -166,25 +167,9 @@ def error_pct(model: float, macro: float) -> float:
 # Printed figures
 # ------------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-
-
 def read_figures(text: str) -> dict[str, float]:
     """Lines 'name = number' of a log; a name given twice is an error."""
-    figures: dict[str, float] = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            continue
-        if name in figures:
-            raise ModelError(f"'{name}' is printed twice")
-        figures[name] = number
-    return figures
+    return printed.read_figures(text, error=ModelError)
 
 
 # ------------------------------------------------------------------------------

@@ -4,13 +4,16 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sram_measure.figures import read_figures  # noqa: E402
+
 BENCHES = ROOT / "benches" / "logic"
 MODEL = ROOT / "model"
 SOURCES = [MODEL / "sram256_model.sv", ROOT / "rtl" / "sram_ctrl.sv"]
@@ -21,8 +24,6 @@ EDGE_DELAYS_NS = ["0.1", "0.8"]
 BENCH_FIGURES = ["reads", "writes_1", "writes_2", "writes_3", "writes_4", "writes_failed",
                  "checks", "failures"]
 RESET_FIGURES = ["reset_outputs", "reset_checks", "reset_unknowns"]
-
-FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
 
 
 class LogicError(Exception):
@@ -35,17 +36,7 @@ class LogicError(Exception):
 
 def parse_figures(text, names):
     """Figures printed as 'name = number'; every name must appear once."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in figures:
-                raise LogicError(f"figure {match.group(1)} printed twice")
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise LogicError("figures missing: " + ", ".join(missing))
-    return figures
+    return read_figures(text, names, error=LogicError)
 
 
 # ------------------------------------------------------------------------------
