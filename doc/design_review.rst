@@ -361,7 +361,8 @@ flow are listed in the table below.
        and the extracted macro alike, so model_agreement would not catch it.
      - minor
      - The planted model fault is aimed at the model's own row of the
-       largest write-cycle count.
+       largest write-cycle count at the slow corners, where a first pulse
+       can miss.
      - ``tests/faults/timer_first_slip.patch``, which must fail
-       model_write_cycles.
+       model_slow_write_cycles.
      - yes

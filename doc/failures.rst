@@ -435,3 +435,20 @@ Separate ``signoff sim`` calls of the model bench share one output folder and
 empty it, so a corner started later deleted an earlier corner's logs, from
 which the corner table is fitted. Each corner's run now has its own folder
 (``--out build/model/CORNER``, as ``make model-bench`` does).
+
+29. CI over its two-hour limit with the model fault
+---------------------------------------------------
+
+The CI script's run of commit 8f6dcd8 took 7,830 s of wall time on this
+machine, over the 7,200 s that the CI service allows, so its landing was
+stopped during the planted faults. The rows had ended at 5,638 s; the faults
+took 2,150 s more. The sign-off tool runs the three planted faults side by
+side and gives each 8 // 3 = 2 cores. The model fault was aimed at
+model_write_cycles, a row at all five corners, so its re-run took the model
+bench five times in three rounds of about 715 s each. The fault is now aimed
+at a new project row, model_slow_write_cycles: at ss_cold and sf_cold, the
+corners where block samples miss the first pulse, no model write may take a
+third cycle. Under the fault those two corners read 5 (the CI run of
+8f6dcd8), and its re-run takes two model-bench runs, one round on its two
+cores. The row model_write_cycles still holds every corner to 1 to 4 in the
+rows' run.

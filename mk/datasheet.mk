@@ -21,8 +21,11 @@ datasheet-values:
 # Adds the signoff sim run of one bench (BENCH=flow) from its default folder,
 # or from FROM=folder for a run made with --out, beside the runs already
 # named. An earlier run of the bench at no other corner is replaced.
+# ROWS=a,b takes only those rows, for a new row whose bench's other rows come
+# from a run already named.
 # BENCH_COMMAND names the command when it was not the plain signoff sim.
 datasheet-bench-values:
 	@test -n "$(BENCH)" || { echo "datasheet-bench-values: give BENCH=name" >&2; exit 1; }
 	$(PYTHON) -m sram_measure.datasheet_values --inputs $(DATASHEET) --bench $(BENCH) \
-	    $(if $(FROM),--from $(FROM)) $(if $(BENCH_COMMAND),--command "$(BENCH_COMMAND)")
+	    $(if $(FROM),--from $(FROM)) $(if $(ROWS),--rows $(ROWS)) \
+	    $(if $(BENCH_COMMAND),--command "$(BENCH_COMMAND)")

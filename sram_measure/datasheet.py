@@ -30,7 +30,7 @@ MARKERS = ("TIMING_TABLE", "TIMING_FIGURES", "CORNERS", "RUN", "ELECTRICAL", "WR
 PENDING_KEY = re.compile(r"[\w*.-]+(:[\w*.-]+(:[\w*./-]+)?)?")
 SAMPLE = re.compile(r"sample \d+")
 TREE = re.compile(r"no local changes|uncommitted changes to \S.*")
-VALUES_FILE = re.compile(r"[\w.-]+\.values\.csv")
+VALUES_FILE = re.compile(r"[\w.+-]+\.values\.csv")
 TREE_PATHS = 4
 ROOT = Path(__file__).resolve().parent.parent
 

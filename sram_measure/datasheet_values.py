@@ -193,7 +193,10 @@ def bench_corners(values, config: Config) -> list[str]:
 
 
 def copy_bench(root: Path, inputs: Path, config_path: Path, bench: str, folder: Path | None,
-               command: str | None, name: str | None) -> Run:
+               command: str | None, name: str | None, only: list[str] | None = None) -> Run:
+    """Copy a signoff sim run of one bench; only, if given, names the rows
+    taken from it, for a new row whose bench's other rows come from a run
+    already listed."""
     config = read_config(config_path, root)
     rows = [row for row in config.rows if row.figure.split(".")[0] == bench]
     if not rows:
@@ -202,19 +205,28 @@ def copy_bench(root: Path, inputs: Path, config_path: Path, bench: str, folder: 
     if not source.is_file():
         raise DatasheetError(f"{source} is missing: no signoff sim of {bench} left its values")
     values = read_values(source)
+    if only:
+        if unknown := [row for row in only if row not in [known.name for known in rows]]:
+            raise DatasheetError(f"{', '.join(unknown)}: no row of the bench {bench}")
+        if unmeasured := [row for row in only if row not in [value.row for value in values]]:
+            raise DatasheetError(f"{source} gives no figure of {', '.join(unmeasured)}")
+        values = [value for value in values if value.row in only]
+        rows = [row for row in rows if row.name in only]
     corners = bench_corners(values, config)
 
     # a run at every corner of the bench's rows takes the bench's plain name
     every = [corner.name for corner in config.corners
              if any(corner.name in row.corners for row in rows)]
-    whole = corners == every
-    file = f"{config.name}.{bench}.values.csv" if whole else \
-        f"{config.name}.{bench}.{'+'.join(corners)}.values.csv"
+    whole = corners == every and not only
+    scope = "+".join(corners) + "".join(f".{row}" for row in only or [])
+    file = f"{config.name}.{bench}.values.csv" if whole else f"{config.name}.{bench}.{scope}.values.csv"
     if command is None:
         command = f"signoff sim {config_path.resolve().relative_to(root.resolve()).as_posix()} {bench}"
         command += f" --corner {','.join(corners)}" if corners else ""
         command += f" --out {os.path.relpath(folder, root)}" if folder else ""
-    run = Run(name=name or (f"{bench} bench" if whole else f"{bench} bench at {', '.join(corners)}"),
+    label = f"{bench} bench" if whole else f"{bench} bench at {', '.join(corners)}"
+    label += f", row{'s' * (len(only) > 1)} {', '.join(only)} alone" if only else ""
+    run = Run(name=name or label,
               commit=git(root, "rev-parse", "HEAD").strip(), tree=tree_state(root, inputs),
               command=command, machine=machine(), date=day(source.stat().st_mtime),
               values={config.name: file}, verdicts={}, bench=bench, corners=corners)
@@ -235,7 +247,13 @@ def copy_bench(root: Path, inputs: Path, config_path: Path, bench: str, folder: 
     merge_run_values(given, config)
 
     inputs.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(source, inputs / file)
+    if only:
+        # the rows named, in the order and form of the run's own file
+        lines = source.read_text().splitlines(keepends=True)
+        (inputs / file).write_text(lines[0] + "".join(line for line in lines[1:]
+                                                      if line.split(",", 1)[0].strip() in only))
+    else:
+        shutil.copyfile(source, inputs / file)
     write_runs(inputs, kept + [run], previous.sources, previous.notes, dropped)
     return run
 
@@ -252,16 +270,18 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--from", dest="folder", type=Path,
                         help="output folder of the bench's signoff sim run (--out), if not the default")
     parser.add_argument("--config", default="sram256", help="configuration of the bench")
+    parser.add_argument("--rows", help="with --bench: copy only these rows (comma-separated)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench:
             config_path = arguments.root / "signoff" / f"{arguments.config}.toml"
+            only = [row.strip() for row in arguments.rows.split(",") if row.strip()] if arguments.rows else None
             run = copy_bench(arguments.root, arguments.inputs, config_path, arguments.bench, arguments.folder,
-                             arguments.command, arguments.name)
+                             arguments.command, arguments.name, only)
             print(f"datasheet-values: added '{run.name}' ({run.scope()}) as {run.values[arguments.config]}")
             return 0
-        if arguments.folder:
-            raise DatasheetError("--from goes with --bench")
+        if arguments.folder or arguments.rows:
+            raise DatasheetError("--from and --rows go with --bench")
         if not arguments.command:
             raise DatasheetError("a whole run needs --command")
         copy_whole(arguments.root, arguments.inputs, arguments.command, arguments.name)

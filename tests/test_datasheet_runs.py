@@ -292,3 +292,50 @@ def test_whole_run_replaces_every_bench_run(tree):
 def test_whole_run_needs_its_command(tree, capsys):
     assert datasheet_values.main(["--root", str(tree), "--inputs", str(tree / "doc" / "datasheet")]) == 1
     assert "needs --command" in capsys.readouterr().err
+
+
+def test_bench_run_gives_only_the_rows_named(tree, capsys):
+    inputs = tree / "doc" / "datasheet"
+    (inputs / "mini.values.csv").write_text(without(VALUES, "retry"))
+    assert add_bench(tree, "--bench", "read") == 1
+    assert "given by both" in capsys.readouterr().err
+    assert add_bench(tree, "--bench", "read", "--rows", "retry") == 0
+    runs = read_runs(inputs / "run.toml").runs
+    assert [(run.name, run.corners) for run in runs] == [("test run", []), ("read bench at tt, row retry alone",
+                                                                              ["tt"])]
+    assert runs[1].values == {"mini": "mini.read.tt.retry.values.csv"}
+    assert (inputs / "mini.read.tt.retry.values.csv").read_text() == \
+        "row,where,value,unit,netlist\nretry,tt,2.0,,schematic\n"
+    lines = lines_of(tree, inputs=inputs)
+    assert [line.run for line in lines if line.of == "retry"] == ["read bench at tt, row retry alone"]
+    assert {line.run for line in lines if line.of == "access" and line.run} == {"test run"}
+
+
+@pytest.mark.parametrize("rows, message", [("cycles", "no row of the bench read"),
+                                           ("access,nothing", "nothing: no row of the bench read")])
+def test_rows_of_another_bench_or_none_are_not_copied(tree, capsys, rows, message):
+    assert add_bench(tree, "--bench", "read", "--rows", rows) == 1
+    assert message in capsys.readouterr().err
+    assert len(read_runs(tree / "doc" / "datasheet" / "run.toml").runs) == 1
+
+
+def test_row_that_the_run_did_not_measure_is_not_copied(tree, capsys):
+    sim_run(tree, "read", without(READ_VALUES, "retry"))
+    assert add_bench(tree, "--bench", "read", "--rows", "retry") == 1
+    assert "gives no figure of retry" in capsys.readouterr().err
+
+
+def test_rows_go_with_a_bench_run(tree, capsys):
+    assert datasheet_values.main(["--root", str(tree), "--inputs", str(tree / "doc" / "datasheet"),
+                                  "--command", "make signoff", "--rows", "retry"]) == 1
+    assert "go with --bench" in capsys.readouterr().err
+
+
+def test_rows_of_a_run_at_two_corners_reach_the_datasheet(tree):
+    inputs = tree / "doc" / "datasheet"
+    assert add_bench(tree, "--bench", "read", "--rows", "access,retry") == 0
+    run = read_runs(inputs / "run.toml").runs[1]
+    assert (run.name, run.values) == ("read bench at tt, ss_cold, rows access, retry alone",
+                                      {"mini": "mini.read.tt+ss_cold.access.retry.values.csv"})
+    assert [line.run for line in lines_of(tree, inputs=inputs) if line.of in ("access", "retry") and line.run] \
+        == ["read bench at tt, ss_cold, rows access, retry alone"] * 2

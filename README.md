@@ -84,6 +84,7 @@ committed). They are given in the table below.
 | model_agreement | <= 15% | 7.3, 2.1, 11.7, 3.4, 12.0% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
 | model_first_cycle_share (project) | <= 2 points | 0, 0.22, 0, 0.16, 0 points | same | model against 150 schematic-cell samples |
 | model_write_cycles (project) | 1 to 4 | 1, 2, 1, 2, 1 | same | model |
+| model_slow_write_cycles (project) | 1 to 2 | 2, 2 | ss_cold, sf_cold | model, `signoff sim` of the model bench at these corners |
 | logic_bench | 0 failures | 0 in 59,734 checks | tt | controller RTL against the model, Icarus |
 | logic_reset | 0 unknowns | 0 in 2,225 checks | tt | controller RTL, Icarus |
 | flow_routed | 0 violations | 0 | kit's corners | routed controller |
@@ -265,8 +266,11 @@ own accounting, as given in the table below.
 
 The model bench is a command and prints its own cost. In the same run it took 5.5 to 6.2
 core-minutes of samples and 1.2 to 1.6 of macro write a corner, 61.8 core-minutes over the five
-corners, and the planted model fault runs it once more at every corner. The logic bench takes a few
-seconds and the flow about a minute. The faults took 2,150 s of wall time at the end of the run.
+corners, and the planted model fault ran it once more at every corner. The logic bench takes a few
+seconds and the flow about a minute. The faults took 2,150 s of wall time at the end of the run,
+which put the run over the CI service's limit of 7,200 s. The model fault is now aimed at the row
+model_slow_write_cycles, so that its re-run takes the model bench at ss_cold and sf_cold alone
+(Design failures, entry 29).
 The CI runs of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and
 those of commits 6922d75 and e2a4c41 6,358 s and 6,491 s.
 
