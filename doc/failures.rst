@@ -451,4 +451,6 @@ corners where block samples miss the first pulse, no model write may take a
 third cycle. Under the fault those two corners read 5 (the CI run of
 8f6dcd8), and its re-run takes two model-bench runs, one round on its two
 cores. The row model_write_cycles still holds every corner to 1 to 4 in the
-rows' run.
+rows' run. In the CI script's run of commit 79180c6 the fault was caught by
+the new row (5 at both corners), the faults took 779 s and the whole run
+6,620 s.

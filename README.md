@@ -52,7 +52,7 @@ The blocks and their device counts are listed in the table below. Each is one fi
 The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
 schematics; the mismatch benches load each line as the drawn array does. Unless the table says
-otherwise, each figure comes from the CI script's run on a clean clone of commit 8f6dcd8 on this
+otherwise, each figure comes from the CI script's run on a clean clone of commit 79180c6 on this
 machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF PASS with no open item,
 every planted fault caught. The figures of the rows in the first table below are the same as in the
 CI run of commit 0bc5ee2, the one before the model, the controller's benches and flow were added.
@@ -74,8 +74,9 @@ The results are given in the table below.
 | array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
 | far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
 
-The model, logic and flow rows come from the same CI run of commit 8f6dcd8. Their figures are the
-same as those of the `signoff sim` runs of one bench that fitted the committed corner table (`make
+The model, logic and flow rows come from the same CI run of commit 79180c6, which gave every figure
+of the CI run of commit 8f6dcd8 again and added the row model_slow_write_cycles. Their figures are
+the same as those of the `signoff sim` runs of one bench that fitted the committed corner table (`make
 model-bench` into build/model/CORNER, on the work tree of commit 9a7aa1e with the new files not yet
 committed). They are given in the table below.
 
@@ -84,7 +85,7 @@ committed). They are given in the table below.
 | model_agreement | <= 15% | 7.3, 2.1, 11.7, 3.4, 12.0% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
 | model_first_cycle_share (project) | <= 2 points | 0, 0.22, 0, 0.16, 0 points | same | model against 150 schematic-cell samples |
 | model_write_cycles (project) | 1 to 4 | 1, 2, 1, 2, 1 | same | model |
-| model_slow_write_cycles (project) | 1 to 2 | 2, 2 | ss_cold, sf_cold | model, `signoff sim` of the model bench at these corners |
+| model_slow_write_cycles (project) | 1 to 2 | 2, 2 | ss_cold, sf_cold | model |
 | logic_bench | 0 failures | 0 in 59,734 checks | tt | controller RTL against the model, Icarus |
 | logic_reset | 0 unknowns | 0 in 2,225 checks | tt | controller RTL, Icarus |
 | flow_routed | 0 violations | 0 | kit's corners | routed controller |
@@ -151,9 +152,10 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built, the list holds no row, and the CI run of commit 8f6dcd8 ended SIGNOFF PASS on both
+is built, the list holds no row, and the CI run of commit 79180c6 ended SIGNOFF PASS on both
 configurations. Under the planted model fault the model's largest write-cycle count was 5 at ss_cold
-and sf_cold in that run, and the planted logic fault gave 294 failures of the logic bench.
+and sf_cold in that run (row model_slow_write_cycles), and the planted logic fault gave 294 failures
+of the logic bench.
 
 The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
 They are rebuilt as follows: the model bench at every corner into build/model (about 13 core-minutes
@@ -248,34 +250,38 @@ extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz
 too stopped at sf_cold, when a Newton iterate went NaN, until the pattern deck put 1 Tohm from every
 node to ground (rshunt = 1e12, Design failures, entry 20).
 
-The CI script's run on a clean clone of commit 8f6dcd8, alone on this machine's 8 cores, took
-7,830 s of wall time in all. Its `make all` took 7,819 s of wall time and 569.6 core-minutes of
-CPU, against an aim of 240 core-minutes. The script prints each ngspice deck's cost from ngspice's
-own accounting, as given in the table below.
+The CI script's run on a clean clone of commit 79180c6, alone on this machine's 8 cores, took
+6,620 s of wall time in all. Its `make all` took 6,597 s of wall time and 561.4 core-minutes of
+CPU, against an aim of 240 core-minutes: the rows took 5,762 s and the planted faults 779 s. The
+script prints each ngspice deck's cost from ngspice's own accounting, as given in the table below.
 
 | bench | runs | time points | analysis CPU, core-minutes | longest run, s |
 |---|---:|---:|---:|---:|
-| pattern | 6 | 215,401 | 290.0 | 2,937 |
-| halfselect_mc | 200 | 340,521 | 92.8 | 37 |
-| write_mc | 200 | 508,400 | 21.7 | 9 |
-| power | 1 | 7,361 | 10.2 | 612 |
-| smoke | 1 | 5,452 | 8.2 | 495 |
-| read | 1 | 773 | 2.0 | 121 |
-| leakage | 1 | 404 | 1.7 | 100 |
-| all | 410 | 1,078,312 | 426.6 | |
+| pattern | 6 | 215,401 | 306.4 | 3,206 |
+| halfselect_mc | 200 | 340,521 | 92.3 | 38 |
+| write_mc | 200 | 508,400 | 27.0 | 15 |
+| power | 1 | 7,361 | 10.5 | 632 |
+| smoke | 1 | 5,452 | 9.8 | 588 |
+| read | 1 | 773 | 2.6 | 159 |
+| leakage | 1 | 404 | 1.7 | 104 |
+| all | 410 | 1,078,312 | 450.4 | |
 
-The model bench is a command and prints its own cost. In the same run it took 5.5 to 6.2
-core-minutes of samples and 1.2 to 1.6 of macro write a corner, 61.8 core-minutes over the five
-corners, and the planted model fault ran it once more at every corner. The logic bench takes a few
-seconds and the flow about a minute. The faults took 2,150 s of wall time at the end of the run,
-which put the run over the CI service's limit of 7,200 s. The model fault is now aimed at the row
-model_slow_write_cycles, so that its re-run takes the model bench at ss_cold and sf_cold alone
-(Design failures, entry 29).
-The CI runs of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and
-those of commits 6922d75 and e2a4c41 6,358 s and 6,491 s.
+The model bench is a command and prints its own cost. In the same run it took 10.5 to 11.6
+core-minutes of samples and 1.2 to 1.6 of macro write a corner, 61.3 core-minutes over the five
+corners. The planted model fault runs it once more at ss_cold and sf_cold, the corners of the row
+model_slow_write_cycles, one run on each of the two cores that the sign-off tool gives each of the
+three faults. The logic bench takes a few seconds and the flow about a minute.
 
-The aim is not reached. The six pattern runs take half of the CPU, at up to 49 minutes each on the
-loaded machine, the 400 mismatch samples a fifth, and the model bench with its fault another fifth.
+The CI script's run of commit 8f6dcd8 took 7,830 s, over the CI service's limit of 7,200 s: its
+model fault was aimed at model_write_cycles, a row at every corner, so the fault re-ran the model
+bench five times in three rounds and the faults took 2,150 s (Design failures, entry 29). The CI
+runs of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and
+those of commits 6922d75 and e2a4c41 6,358 s and 6,491 s. The same deck's longest pattern run took
+2,937 s in the run of 8f6dcd8 and 3,206 s in that of 79180c6, so the machine's speed varies by
+about a tenth between runs, and the run of 79180c6 is about 8% inside the limit.
+
+The aim is not reached. The six pattern runs take half of the CPU, at up to 53 minutes each on the
+loaded machine, the 400 mismatch samples a fifth, and the model bench with its fault about a sixth.
 The sign-off tool starts the runs of the macro in the order of its rows, so the stretch pattern
 starts only after every mismatch sample has started and then runs almost alone, and the planted
 faults run after every row: the wall time is bounded by the samples, one pattern run and the
