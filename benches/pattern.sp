@@ -22,10 +22,14 @@ VWL    vwwl_low 0 PWL(0 {vwwl_low} {6.6*period} {vwwl_low} {6.6*period+1n} 0.2
 * rshunt ties every node to ground through 1 Tohm, 1 pA at 1 V. Without it
 * the run at sf_cold on the extracted array stopped with 'timestep too small'
 * once a Newton iterate had gone NaN (Design failures, entry 20).
-.options acct klu method=gear rshunt=1e12
+* xtrtol = 7 gives the truncation-error tolerance back its default of 7, which
+* ngspice lowers to 1 when a deck holds d_cosim devices. The pattern's figures
+* are read-back errors, write-cycle counts and the plateau of the retried
+* pulse, none of them an edge time (Design failures, entry 30).
+.options acct klu method=gear rshunt=1e12 xtrtol=7
 * The step is capped at the print step, period/200, so the 25 MHz stretch run
-* takes half the points of a fixed 0.1 ns. Larger steps and a looser trtol
-* stopped pattern runs with 'timestep too small' (README, section on simulation cost).
+* takes half the points of a fixed 0.1 ns. Larger steps stopped pattern runs
+* with 'timestep too small' (README, section on simulation cost).
 .tran {period/200} {98*period}
 
 .control

@@ -454,3 +454,81 @@ cores. The row model_write_cycles still holds every corner to 1 to 4 in the
 rows' run. In the CI script's run of commit 79180c6 the fault was caught by
 the new row (5 at both corners), the faults took 779 s and the whole run
 6,620 s.
+
+30. CI over its two-hour limit at landing
+-----------------------------------------
+
+The CI script's run of commit 79180c6 took 6,620 s on this machine, but its
+run on the CI service did not finish within 7,200 s: it was stopped during
+the planted faults, after the rows' table had been printed. That machine
+was at least 9% slower than this one, where earlier landings had run 1 to
+4% slower. The wall time follows the order in which the sign-off tool
+starts runs: the five pattern runs hold five of the eight cores for about
+3,000 s, the 400 mismatch samples share the other three, and the stretch
+pattern at 0.81 V, 25 MHz starts only after them, at about 2,700 s, and
+runs about 3,000 s more.
+
+ngspice lowers the truncation-error tolerance trtol from its default of 7
+to 1 in a deck that holds d_cosim devices, and its option xtrtol sets it
+again. The pattern deck now sets xtrtol = 7. On the schematic array at tt
+this setting had cut a pattern run from 38,048 to 22,930 points and from
+2,315 to 1,543 s of analysis (README, section 5), but it was not taken then,
+because it moved the write times of two cells by +2.5 to +8.6% against a
+tight run, where the deck kept moved them by +1 to +3.5%. None of the
+pattern's figures is an edge time: they are read-back errors, write-cycle
+counts and the peak of the retried pulse, which is a plateau at VDD. The
+smoke and power decks keep trtol at 1, since the smoke bench's timing
+figures are edge times.
+
+The new deck was run with ``signoff sim`` of the pattern at tt, sf_cold and
+fs_hot on the extracted array, each corner with its run at 0.81 V and
+25 MHz, six runs side by side on the eight cores, outside CI. Each ran to
+its end, as given in the table below. The earlier figures are those of the
+CI script's run of commit 79180c6 at 50 MHz, of that run at tt for 0.81 V,
+and, at 0.81 V, of the rshunt run at sf_cold (entry 20) and of the crossings
+run before rshunt at fs_hot (README, section 2). In the CI script's run of
+commit 79180c6 the six runs of the old deck took 215,401 points in all, and
+the longest took 3,206 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 15 15
+
+   * - Run
+     - Errors, most write cycles
+     - Retried pulse, earlier deck and now
+     - Points
+     - Analysis
+   * - tt, 50 MHz
+     - 0, 2
+     - 0.921444, 0.919975 V
+     - 22,575
+     - 1,852 s
+   * - tt, 0.81 V, 25 MHz
+     - 0, 2
+     - 0.827, 0.830 V
+     - 23,910
+     - 1,921 s
+   * - sf_cold, 50 MHz
+     - 0, 2
+     - 0.879512, 0.879130 V
+     - 22,342
+     - 1,874 s
+   * - sf_cold, 0.81 V, 25 MHz
+     - 0, 2
+     - 0.830, 0.826 V
+     - 24,290
+     - 1,957 s
+   * - fs_hot, 50 MHz
+     - 0, 2
+     - 0.971331, 0.968545 V
+     - 22,952
+     - 1,873 s
+   * - fs_hot, 0.81 V, 25 MHz
+     - 0, 2
+     - 0.826, 0.827 V
+     - 23,891
+     - 1,879 s
+
+The pattern at ss_cold and ff_hot was not run with the new deck before the
+CI script's run.

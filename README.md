@@ -246,9 +246,14 @@ array), as given in the table below. The write times are those of two cells over
 The 1 ns step with xtrtol 2, 3 or 7, and a 0.5 ns step with xtrtol 7, stopped with 'timestep too
 small' at tt or at other corners, and the 1 ns step alone stopped at sf_cold and fs_hot on the
 extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz, 0.2 ns for the
-25 MHz stretch) and the trtol of 1 that the d_cosim devices force. On the extracted macro this step
-too stopped at sf_cold, when a Newton iterate went NaN, until the pattern deck put 1 Tohm from every
-node to ground (rshunt = 1e12, Design failures, entry 20).
+25 MHz stretch). On the extracted macro this step too stopped at sf_cold, when a Newton iterate went
+NaN, until the pattern deck put 1 Tohm from every node to ground (rshunt = 1e12, Design failures,
+entry 20). The smoke and power decks keep the trtol of 1 that ngspice sets in a deck with d_cosim
+devices, since the smoke bench's timing figures are edge times. The pattern deck, whose figures are
+errors, write-cycle counts and the plateau of the retried pulse, sets xtrtol = 7, ngspice's default
+trtol, with the step of period/200 and rshunt; at tt, sf_cold and fs_hot on the extracted array it
+ran to the end of each run at 50 MHz and at 0.81 V in 22,342 to 24,290 points and 1,852 to 1,957 s
+of analysis, with the same errors and write cycles as the earlier deck (Design failures, entry 30).
 
 The CI script's run on a clean clone of commit 79180c6, alone on this machine's 8 cores, took
 6,620 s of wall time in all. Its `make all` took 6,597 s of wall time and 561.4 core-minutes of
