@@ -531,4 +531,10 @@ the longest took 3,206 s.
      - 1,879 s
 
 The pattern at ss_cold and ff_hot was not run with the new deck before the
-CI script's run.
+CI script's run. In the CI script's run of commit 359af3d on a clean clone,
+all six pattern runs had 0 errors and at most 2 write cycles, with retried
+pulses of 0.919975, 0.880923, 0.971681, 0.87913 and 0.968545 V at tt,
+ss_cold, ff_hot, sf_cold and fs_hot (0.880 and 0.973 V at ss_cold and
+ff_hot with the earlier deck), and 0.830 V at 0.81 V. They took 137,250
+points in all and 1,881 to 2,011 s each, the rows 4,199 s, and the whole run
+5,055 s on this machine.

@@ -52,11 +52,12 @@ The blocks and their device counts are listed in the table below. Each is one fi
 The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
 schematics; the mismatch benches load each line as the drawn array does. Unless the table says
-otherwise, each figure comes from the CI script's run on a clean clone of commit 79180c6 on this
+otherwise, each figure comes from the CI script's run on a clean clone of commit 359af3d on this
 machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF PASS with no open item,
 every planted fault caught. The figures of the rows in the first table below are the same as in the
-CI run of commit 0bc5ee2, the one before the model, the controller's benches and flow were added.
-The results are given in the table below.
+CI run of commit 0bc5ee2, the one before the model, the controller's benches and flow were added,
+except the peaks of the retried pulse in the pattern, whose deck now runs at ngspice's default
+truncation tolerance (section 5). The results are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -64,8 +65,8 @@ The results are given in the table below.
 | retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.921 V | tt | extracted array |
 | read_access | <= 10 ns | 1.47 ns (RE 4.05 ns after CLK) | ss_cold | extracted array |
 | pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | all five | extracted array |
-| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.921, 0.880, 0.973, 0.880, 0.971 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted array |
-| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.827 V | tt | extracted array |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.920, 0.881, 0.972, 0.879, 0.969 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted array |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.830 V | tt | extracted array |
 | write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted line loads |
 | first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same run |
 | halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.939 V | ff_hot | schematic cell, extracted line loads |
@@ -74,11 +75,11 @@ The results are given in the table below.
 | array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
 | far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
 
-The model, logic and flow rows come from the same CI run of commit 79180c6, which gave every figure
-of the CI run of commit 8f6dcd8 again and added the row model_slow_write_cycles. Their figures are
-the same as those of the `signoff sim` runs of one bench that fitted the committed corner table (`make
-model-bench` into build/model/CORNER, on the work tree of commit 9a7aa1e with the new files not yet
-committed). They are given in the table below.
+The model, logic and flow rows come from the same CI run of commit 359af3d, which gave every figure
+of the CI run of commit 79180c6 again; that run gave those of commit 8f6dcd8 and added the row
+model_slow_write_cycles. Their figures are the same as those of the `signoff sim` runs of one bench
+that fitted the committed corner table (`make model-bench` into build/model/CORNER, on the work tree
+of commit 9a7aa1e with the new files not yet committed). They are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
@@ -152,7 +153,7 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built, the list holds no row, and the CI run of commit 79180c6 ended SIGNOFF PASS on both
+is built, the list holds no row, and the CI run of commit 359af3d ended SIGNOFF PASS on both
 configurations. Under the planted model fault the model's largest write-cycle count was 5 at ss_cold
 and sf_cold in that run (row model_slow_write_cycles), and the planted logic fault gave 294 failures
 of the logic bench.
@@ -255,42 +256,46 @@ trtol, with the step of period/200 and rshunt; at tt, sf_cold and fs_hot on the 
 ran to the end of each run at 50 MHz and at 0.81 V in 22,342 to 24,290 points and 1,852 to 1,957 s
 of analysis, with the same errors and write cycles as the earlier deck (Design failures, entry 30).
 
-The CI script's run on a clean clone of commit 79180c6, alone on this machine's 8 cores, took
-6,620 s of wall time in all. Its `make all` took 6,597 s of wall time and 561.4 core-minutes of
-CPU, against an aim of 240 core-minutes: the rows took 5,762 s and the planted faults 779 s. The
+The CI script's run on a clean clone of commit 359af3d, alone on this machine's 8 cores, took
+5,055 s of wall time in all. Its `make all` took 5,030 s of wall time and 450.2 core-minutes of
+CPU, against an aim of 240 core-minutes: the rows took 4,199 s and the planted faults 786 s. The
 script prints each ngspice deck's cost from ngspice's own accounting, as given in the table below.
 
 | bench | runs | time points | analysis CPU, core-minutes | longest run, s |
 |---|---:|---:|---:|---:|
-| pattern | 6 | 215,401 | 306.4 | 3,206 |
-| halfselect_mc | 200 | 340,521 | 92.3 | 38 |
-| write_mc | 200 | 508,400 | 27.0 | 15 |
-| power | 1 | 7,361 | 10.5 | 632 |
-| smoke | 1 | 5,452 | 9.8 | 588 |
-| read | 1 | 773 | 2.6 | 159 |
-| leakage | 1 | 404 | 1.7 | 104 |
-| all | 410 | 1,078,312 | 450.4 | |
+| pattern | 6 | 137,250 | 195.7 | 2,011 |
+| halfselect_mc | 200 | 340,521 | 102.5 | 45 |
+| write_mc | 200 | 508,400 | 21.1 | 10 |
+| power | 1 | 7,361 | 10.3 | 615 |
+| smoke | 1 | 5,452 | 7.7 | 464 |
+| read | 1 | 773 | 2.0 | 118 |
+| leakage | 1 | 404 | 1.6 | 99 |
+| all | 410 | 1,000,161 | 340.9 | |
 
-The model bench is a command and prints its own cost. In the same run it took 10.5 to 11.6
-core-minutes of samples and 1.2 to 1.6 of macro write a corner, 61.3 core-minutes over the five
+The six pattern runs took 21,622 to 23,910 points and 1,881 to 2,011 s of analysis each, against
+215,401 points in all and up to 3,206 s a run with the earlier deck in the CI run of commit 79180c6.
+
+The model bench is a command and prints its own cost. In the same run it took 10.3 to 11.4
+core-minutes of samples and 1.1 to 1.6 of macro write a corner, 60.1 core-minutes over the five
 corners. The planted model fault runs it once more at ss_cold and sf_cold, the corners of the row
 model_slow_write_cycles, one run on each of the two cores that the sign-off tool gives each of the
 three faults. The logic bench takes a few seconds and the flow about a minute.
 
-The CI script's run of commit 8f6dcd8 took 7,830 s, over the CI service's limit of 7,200 s: its
-model fault was aimed at model_write_cycles, a row at every corner, so the fault re-ran the model
-bench five times in three rounds and the faults took 2,150 s (Design failures, entry 29). The CI
-runs of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and
-those of commits 6922d75 and e2a4c41 6,358 s and 6,491 s. The same deck's longest pattern run took
-2,937 s in the run of 8f6dcd8 and 3,206 s in that of 79180c6, so the machine's speed varies by
-about a tenth between runs, and the run of 79180c6 is about 8% inside the limit.
+The CI script's run of commit 79180c6 took 6,620 s on this machine, but its run on the CI service
+did not finish within the limit of 7,200 s, and that of commit 8f6dcd8 took 7,830 s here, since its
+model fault re-ran the model bench at every corner (Design failures, entries 29 and 30). The CI runs
+of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and those of
+commits 6922d75 and e2a4c41 6,358 s and 6,491 s. The CI service has run up to about 9% slower than
+this machine, where the run of 359af3d would take about 5,500 s, about a quarter inside the limit.
 
-The aim is not reached. The six pattern runs take half of the CPU, at up to 53 minutes each on the
-loaded machine, the 400 mismatch samples a fifth, and the model bench with its fault about a sixth.
-The sign-off tool starts the runs of the macro in the order of its rows, so the stretch pattern
-starts only after every mismatch sample has started and then runs almost alone, and the planted
-faults run after every row: the wall time is bounded by the samples, one pattern run and the
-faults. The settings that would halve a pattern's cost stopped with 'timestep too small' (above).
+The aim is not reached. The six pattern runs take 196 of the 450 core-minutes, at up to 34 minutes
+each on the loaded machine, the 400 mismatch samples 124, and the model bench with its fault's two
+runs 86 (25.7 of them in the fault). The sign-off tool starts the runs of the macro in the order of
+its rows, so the stretch pattern starts only after every mismatch sample has started and then runs
+almost alone, and the planted faults run after every row: the wall time is bounded by the samples,
+one pattern run and the faults. The 1 ns step with xtrtol 7, which took 12,149 points and 1,140 s
+against 22,930 points and 1,543 s for the pattern deck's settings on the schematic array at tt,
+stopped with 'timestep too small' at other corners (above).
 
 ## 6. Model and controller flow
 
