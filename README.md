@@ -285,8 +285,9 @@ The CI script's run of commit 79180c6 took 6,620 s on this machine, but its run 
 did not finish within the limit of 7,200 s, and that of commit 8f6dcd8 took 7,830 s here, since its
 model fault re-ran the model bench at every corner (Design failures, entries 29 and 30). The CI runs
 of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and those of
-commits 6922d75 and e2a4c41 6,358 s and 6,491 s. The CI service has run up to about 9% slower than
-this machine, where the run of 359af3d would take about 5,500 s, about a quarter inside the limit.
+commits 6922d75 and e2a4c41 6,358 s and 6,491 s. On commit 79180c6 the CI service ran at least 9%
+slower than this machine; at 9% slower the run of 359af3d would take about 5,500 s there, about a
+quarter inside the limit, and it stays inside the limit up to about 42% slower.
 
 The aim is not reached. The six pattern runs take 196 of the 450 core-minutes, at up to 34 minutes
 each on the loaded machine, the 400 mismatch samples 124, and the model bench with its fault's two
