@@ -9,10 +9,15 @@ finished run log gives its accepted time points and its analysis CPU time.
 A run log without them is reported by name and makes the exit code 1, since
 a run that stopped has no cost to add.
 
+The rows' runs, command benches included, are also laid again on fewer
+cores in the order in which they started, each taking the wall time it took
+here, to estimate the rows' wall time on a smaller machine.
+
     python3 -m sram_measure.cost build/signoff/sram256
 """
 from __future__ import annotations
 
+import heapq
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -61,6 +66,44 @@ def table(costs: dict[str, BenchCost]) -> str:
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Wall time on fewer cores
+# ------------------------------------------------------------------------------
+
+def run_spans(output: Path) -> list[tuple[float, float]]:
+    """(start, wall seconds) of every finished run, deck or command, from its command file and its log."""
+    spans = []
+    logs = [*(output / "spec").glob("*/*/run.log"), *(output / "spec").glob("*/*/command.log")]
+    for log in sorted(logs):
+        command = log.with_name(log.name + ".cmd")
+        if not command.is_file():
+            raise FileNotFoundError(f"{command} does not exist, so the run's start is not known")
+        start = command.stat().st_mtime
+        spans.append((start, log.stat().st_mtime - start))
+    if not spans:
+        raise FileNotFoundError(f"{output / 'spec'} holds no run log")
+    return sorted(spans)
+
+
+def wall_time(durations: list[float], cores: int) -> float:
+    """Finish of runs started in the given order, each on the first core free."""
+    if cores < 1:
+        raise ValueError("at least one core is needed")
+    free = [0.0] * cores
+    for duration in durations:
+        if not duration >= 0:
+            raise ValueError(f"a run cannot take {duration} s")
+        heapq.heapreplace(free, free[0] + duration)
+    return max(free)
+
+
+def estimate(output: Path, counts: tuple[int, ...] = (2, 4, 8)) -> str:
+    durations = [seconds for _, seconds in run_spans(output)]
+    lines = ["| cores | rows' wall time, min |", "|---:|---:|"]
+    lines += [f"| {cores} | {wall_time(durations, cores) / 60:.0f} |" for cores in counts]
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
@@ -75,6 +118,11 @@ def main(argv: list[str] | None = None) -> int:
     unread = [f"{name}/{run}" for name, cost in costs.items() for run in cost.unread]
     for run in unread:
         print(f"cost: {run} has no accounting in its run log", file=sys.stderr)
+    try:
+        print(estimate(Path(argv[0])))
+    except (FileNotFoundError, ValueError) as error:
+        print(f"cost: {error}", file=sys.stderr)
+        return 1
     return 1 if unread else 0
 
 
