@@ -50,6 +50,7 @@ def main(argv: list[str] | None = None) -> int:
     retry.add_argument("bench", help="NAME of NAME.raw and NAME.txt")
     retry.add_argument("--write", type=int, required=True, help="index among the program's writes, 0 first")
     retry.add_argument("--wwl", nargs="+", required=True, help="WWL nodes, for example v(xdut.xwwl5.wwl)")
+    retry.add_argument("--wen", default="v(xdut.wen)", help="WEN node that times the plateau window")
     retry.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
     retry.add_argument("--timing", action="store_true", help="also the input margin before RE rise")
     arguments = parser.parse_args(argv)
@@ -57,23 +58,29 @@ def main(argv: list[str] | None = None) -> int:
     bench = arguments.bench if arguments.command == "retry" else arguments.command
     if bench in BLOCK_BENCHES:
         return block_main(bench)
+    # every figure is worked out before any is printed, so a failure prints none
     try:
         raw, expected = load(bench, arguments.program)
         result = check_transactions(raw.time, raw, expected)
-        for problem in result.problems:
-            print(f"miss: {problem}", file=sys.stderr)
-        show(result.figures())
-        show(accounting(run_folder() / "run.log"))
-        if result.cycles_per_write is None:
-            print("no write completed, so cycles_per_write is not printed", file=sys.stderr)
+        figures = result.figures() | accounting(run_folder() / "run.log")
         if arguments.command == "retry":
-            retried = measure_retry(raw.time, raw, arguments.write, [node.lower() for node in arguments.wwl])
-            show({"retry_write_cycles": retried.write_cycles, "retry_wwl_peak_v": retried.wwl_peak_v})
+            retried = measure_retry(raw.time, raw, arguments.write, [node.lower() for node in arguments.wwl],
+                                    wen_node=arguments.wen.lower())
+            figures |= {"retry_write_cycles": retried.write_cycles, "retry_wwl_plateau_v": retried.wwl_plateau_v}
         if arguments.timing:
-            show(timing_figures(raw))
+            figures |= timing_figures(raw)
     except (RawFileError, ProgramError, TransactionError, WaveError, BlockError, KeyError) as error:
         print(f"sram_measure.post {bench}: {error}", file=sys.stderr)
         return 1
+
+    for problem in result.problems:
+        print(f"miss: {problem}", file=sys.stderr)
+    if result.cycles_per_write is None:
+        print("no write completed, so cycles_per_write is not printed", file=sys.stderr)
+    if arguments.command == "retry":
+        start, end = retried.window
+        print(f"retried pulse averaged from {start * 1e9:.2f} to {end * 1e9:.2f} ns", file=sys.stderr)
+    show(figures)
     return 0
 
 

@@ -9,7 +9,7 @@ from typing import Mapping, Sequence
 
 import numpy as np
 
-from .waves import bus_at, crossings, levels_at
+from .waves import WaveError, bus_at, crossings, levels_at, window_mean
 
 ADDRESS_BITS = 6
 DATA_BITS    = 4
@@ -300,16 +300,25 @@ def replay(samples: Samples) -> Result:
 # Retried write
 # ------------------------------------------------------------------------------
 
+# The plateau is averaged from PLATEAU_AFTER_WEN after WEN rise to
+# PLATEAU_BEFORE_CLOCK before the next CLK rise. Both ends keep clear of the
+# gate-drain kicks of about 20 mV that the word line takes as WEN switches,
+# which a peak would read in place of the VDD level.
+PLATEAU_AFTER_WEN    = 3e-9
+PLATEAU_BEFORE_CLOCK = 1e-9
+
+
 @dataclass
 class Retry:
     write_cycles: int
-    wwl_peak_v: float
+    wwl_plateau_v: float
     pulses_seen: int
+    window: tuple[float, float]
 
 
 def measure_retry(time, signals: Mapping[str, np.ndarray], write_index: int, wwl_nodes: Sequence[str],
-                  vdd: float | None = None) -> Retry:
-    """Pulse count and peak WWL after the first pulse of write `write_index` (0 is the first)."""
+                  vdd: float | None = None, wen_node: str = "xdut.wen") -> Retry:
+    """Pulse count and WWL plateau of the second pulse of write `write_index` (0 is the first)."""
     if not wwl_nodes:
         raise TransactionError("no WWL node given")
     time = np.asarray(time, dtype=float)
@@ -321,14 +330,37 @@ def measure_retry(time, signals: Mapping[str, np.ndarray], write_index: int, wwl
     if write.completion is None:
         raise TransactionError(f"write {write_index} never completed")
 
-    # The window opens at the edge that ends write cycle 1, not at the second
-    # crossing, because the short first pulse need not reach VDD/2 on a loaded WWL.
-    # A write that took one pulse gives its confirming read cycle here, where
-    # the peak stays low, so a missing retry shows in both figures.
     envelope = np.max([signal(signals, node) for node in wwl_nodes], axis=0)
-    start, end = samples.edges[write.edge], samples.edges[write.completion]
-    window = (time >= samples.edges[write.edge + 1]) & (time <= end)
+    wen = signal(signals, wen_node)
     threshold = (float(np.max(signal(signals, "clk"))) if vdd is None else vdd) / 2
+    start, end = samples.edges[write.edge], samples.edges[write.completion]
     pulses = crossings(time, envelope, threshold, "rising")
     pulses_seen = int(np.count_nonzero((pulses >= start) & (pulses <= end)))
-    return Retry(write.pulses, float(np.max(envelope[window])), pulses_seen)
+
+    # second pulse, from the WEN rise in write cycle 2
+    if write.edge + 2 >= samples.edges.size:
+        raise TransactionError(f"write {write_index} has no complete second cycle in the run")
+    cycle = samples.edges[write.edge + 1], samples.edges[write.edge + 2]
+    rises = crossings(time, wen, threshold, "rising")
+    rises = rises[(rises > cycle[0]) & (rises < cycle[1])]
+    if rises.size == 0:
+        raise TransactionError(
+            f"WEN does not rise in the second cycle of write {write_index} "
+            f"({cycle[0] * 1e9:.2f} to {cycle[1] * 1e9:.2f} ns), so there is no second pulse")
+    rise = rises[0]
+    window = (rise + PLATEAU_AFTER_WEN, cycle[1] - PLATEAU_BEFORE_CLOCK)
+    if window[1] <= window[0]:
+        raise TransactionError(
+            f"plateau window of write {write_index} is empty: WEN rises at {rise * 1e9:.2f} ns, "
+            f"CLK at {cycle[1] * 1e9:.2f} ns")
+    falls = crossings(time, wen, threshold, "falling")
+    early = falls[(falls > rise) & (falls <= window[1])]
+    if early.size:
+        raise TransactionError(
+            f"WEN falls at {early[0] * 1e9:.2f} ns, inside the plateau window of write {write_index} "
+            f"({window[0] * 1e9:.2f} to {window[1] * 1e9:.2f} ns)")
+    try:
+        plateau = window_mean(time, envelope, *window)
+    except WaveError as error:
+        raise TransactionError(f"plateau of write {write_index}: {error}") from None
+    return Retry(write.pulses, plateau, pulses_seen, (float(window[0]), float(window[1])))

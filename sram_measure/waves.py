@@ -79,3 +79,32 @@ def delay(time, start, end, threshold: float, number: int = 1,
     if later.size == 0:
         raise WaveError(f"end signal has no {end_direction} crossing after {origin:.6g} s")
     return float(later[0] - origin)
+
+
+def window_mean(time, values, start: float, end: float, least_points: int = 2) -> float:
+    """Time-weighted mean of a signal from `start` to `end`, linear between samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise WaveError(f"time has {time.size} points, the signal {values.size}")
+    if not np.isfinite(start) or not np.isfinite(end) or end <= start:
+        raise WaveError(f"window from {start:.6g} s to {end:.6g} s is empty")
+    if start < time[0] or end > time[-1]:
+        raise WaveError(
+            f"window from {start:.6g} s to {end:.6g} s lies outside the run "
+            f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+
+    # the samples around each end are kept, so a NaN there is not interpolated away
+    inside = (time > start) & (time < end)
+    if np.count_nonzero(inside) < least_points:
+        raise WaveError(
+            f"window from {start:.6g} s to {end:.6g} s holds {np.count_nonzero(inside)} samples, "
+            f"at least {least_points} are needed")
+    first = max(int(np.flatnonzero(inside)[0]) - 1, 0)
+    last = min(int(np.flatnonzero(inside)[-1]) + 1, time.size - 1)
+    if not np.all(np.isfinite(values[first:last + 1])):
+        raise WaveError(f"signal is not finite between {start:.6g} s and {end:.6g} s")
+
+    grid = np.concatenate(([start], time[inside], [end]))
+    level = np.interp(grid, time, values)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (end - start))

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 from pathlib import Path
+from typing import Sequence
 
 import numpy as np
 
@@ -13,6 +14,11 @@ PERIOD = 20e-9
 STEP   = 0.1e-9
 SETTLE = 0.3e-9
 VDD    = 0.9
+
+# WEN edges fall between samples, so their crossings are exact
+WEN_RISE  = 2.35e-9
+WEN_FALL  = 1.15e-9
+KICK_TIME = 0.3e-9
 
 
 class Run:
@@ -101,14 +107,34 @@ class Run:
             signals[node] = VDD * per_level[level].astype(float)
         return time, signals
 
-    def wwl(self, time: np.ndarray, write_number: int, first: float, later: float) -> np.ndarray:
-        """WWL of one write, one pulse in each CLK-low phase of its cycles."""
+    def pulse_times(self, write_number: int) -> list[tuple[float, float]]:
+        """WEN rise and fall of each pulse of one write, one pulse in each CLK-low phase."""
         start, completion = self.write_edges[write_number]
+        return [(self.edge_time(start + pulse) + PERIOD / 2 + WEN_RISE,
+                 self.edge_time(start + pulse + 1) + WEN_FALL)
+                for pulse in range(completion - start - 1)]
+
+    def wen(self, time: np.ndarray, write_number: int) -> np.ndarray:
         wave = np.zeros_like(time)
-        for pulse in range(completion - start - 1):
-            begin = self.edge_time(start + pulse) + PERIOD / 2 + 1e-9
-            finish = self.edge_time(start + pulse + 1) - 1e-9
-            wave[(time >= begin) & (time <= finish)] = first if pulse == 0 else later
+        for rise, fall in self.pulse_times(write_number):
+            wave[(time >= rise) & (time < fall)] = VDD
+        return wave
+
+    def wwl(self, time: np.ndarray, write_number: int, levels: Sequence[float],
+            slope: float = 0.0, kick: float = 0.0) -> np.ndarray:
+        """WWL of one write while WEN is high, pulse k at levels[k] (the last level repeats).
+
+        Each pulse ramps by `slope` (V/s) from its level, and `kick` is added for
+        KICK_TIME after each WEN edge, as the gate-drain coupling of the driver does.
+        """
+        wave = np.zeros_like(time)
+        for pulse, (rise, fall) in enumerate(self.pulse_times(write_number)):
+            level = levels[min(pulse, len(levels) - 1)]
+            on = (time >= rise) & (time < fall)
+            wave[on] = level + slope * (time[on] - rise)
+            wave[(time >= rise) & (time < rise + KICK_TIME)] += kick
+            after = (time >= fall) & (time < fall + KICK_TIME)
+            wave[after] = level + slope * (fall - rise) + kick
         return wave
 
 

@@ -37,18 +37,62 @@ def test_pattern_figures(run_folder, capsys):
                        "points": 1234, "analysis_seconds": 56.5}
 
 
-def test_retry_figures(run_folder, capsys):
-    run = Run((CASES / "retry.txt").read_text(), pulses={0: 3})
+def retried_raw(pulses=3, wen=True):
+    """Smoke raw file of a retried write whose second pulse ramps 10 mV/ns and is kicked 20 mV."""
+    run = Run((CASES / "retry.txt").read_text(), pulses={0: pulses})
     time, signals = run.waveforms()
-    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, first=0.75, later=0.88)
+    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, (0.71, 0.86), slope=10e6, kick=0.02)
+    if wen:
+        signals["xdut.wen"] = run.wen(time, 0)
+    return time, signals
+
+
+def retry_command(*options):
+    return ["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)", *options,
+            "--program", str(CASES / "retry.txt")]
+
+
+def test_retry_figures(run_folder, capsys):
+    # window 65.35 to 68.95 ns, 4.8 ns up the ramp; the second pulse peaks at 0.968 V
+    time, signals = retried_raw()
     write_binary_raw(run_folder / "smoke.raw", time, signals)
-    code = post.main(["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)",
-                      "--program", str(CASES / "retry.txt")])
-    assert code == 0
-    printed = figures(capsys.readouterr().out)
+    assert post.main(retry_command()) == 0
+    captured = capsys.readouterr()
+    printed = figures(captured.out)
     assert printed["retry_write_cycles"] == 3
-    assert printed["retry_wwl_peak_v"] == pytest.approx(0.88)
+    assert printed["retry_wwl_plateau_v"] == pytest.approx(0.908, abs=1e-5)
+    assert "retry_wwl_peak_v" not in printed
     assert printed["errors"] == 0
+    assert "averaged from 65.35 to 68.95 ns" in captured.err
+
+
+def test_retry_without_wen_prints_no_figure(run_folder, capsys):
+    time, signals = retried_raw(wen=False)
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    assert post.main(retry_command()) == 1
+    captured = capsys.readouterr()
+    assert "xdut.wen" in captured.err
+    assert " = " not in captured.out
+
+
+def test_retry_of_one_pulse_prints_no_figure(run_folder, capsys):
+    time, signals = retried_raw(pulses=1)
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    assert post.main(retry_command()) == 1
+    captured = capsys.readouterr()
+    assert "WEN does not rise" in captured.err
+    assert " = " not in captured.out
+
+
+def test_retry_garbled_raw_fails(run_folder, capsys):
+    time, signals = retried_raw()
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    whole = (run_folder / "smoke.raw").read_bytes()
+    (run_folder / "smoke.raw").write_bytes(whole[:len(whole) // 2])
+    assert post.main(retry_command()) == 1
+    captured = capsys.readouterr()
+    assert "truncated" in captured.err
+    assert " = " not in captured.out
 
 
 def test_missing_raw_fails(run_folder, capsys):
@@ -98,13 +142,10 @@ def timing_signals(time):
 
 
 def test_retry_timing_figures(run_folder, capsys):
-    run = Run((CASES / "retry.txt").read_text(), pulses={0: 3})
-    time, signals = run.waveforms()
-    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, first=0.75, later=0.88)
+    time, signals = retried_raw()
     signals |= timing_signals(time)
     write_binary_raw(run_folder / "smoke.raw", time, signals)
-    code = post.main(["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)", "--timing",
-                      "--program", str(CASES / "retry.txt")])
+    code = post.main(retry_command("--timing"))
     assert code == 0
     printed = figures(capsys.readouterr().out)
     assert printed["re_margin_ns"] == pytest.approx(1.7, abs=0.01)
@@ -113,13 +154,10 @@ def test_retry_timing_figures(run_folder, capsys):
 
 
 def test_timing_without_re_fails(run_folder, capsys):
-    run = Run((CASES / "retry.txt").read_text(), pulses={0: 3})
-    time, signals = run.waveforms()
-    signals["xdut.xwwl4.wwl"] = run.wwl(time, 0, first=0.75, later=0.88)
+    time, signals = retried_raw()
     signals |= timing_signals(time)
     del signals["xdut.re"]
     write_binary_raw(run_folder / "smoke.raw", time, signals)
-    code = post.main(["retry", "smoke", "--write", "0", "--wwl", "V(xdut.xwwl4.wwl)", "--timing",
-                      "--program", str(CASES / "retry.txt")])
+    code = post.main(retry_command("--timing"))
     assert code == 1
     assert "xdut.re" in capsys.readouterr().err

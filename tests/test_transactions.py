@@ -125,23 +125,78 @@ def test_missing_monitor_raises():
 # Retried write
 # ------------------------------------------------------------------------------
 
+# A write of two or three pulses taken at edge 1: the second pulse's WEN
+# rises at 62.35 ns and the next CLK crosses at 69.95 ns, so the window runs
+# from 65.35 to 68.95 ns and its mean sits 4.8 ns up the ramp. Starting 3 ns
+# after CLK fall, or ending 1 ns before WEN fall, would move it by 12 or 6 mV
+# at 10 mV/ns.
+FIRST, LATER, THIRD = 0.71, 0.86, 0.95
+SLOPE, KICK = 10e6, 0.02
+PLATEAU = LATER + SLOPE * 4.8e-9
+PEAK = LATER + SLOPE * 8.8e-9 + KICK
+
+
+def retried_run(pulses=2, levels=(FIRST, LATER, THIRD), slope=SLOPE, kick=KICK):
+    run = Run(program("retry.txt"), pulses={0: pulses})
+    time, signals = run.waveforms()
+    signals["v(xdut.wwl1)"] = run.wwl(time, 0, levels, slope, kick)
+    signals["v(xdut.wwl2)"] = 0 * time
+    signals["v(xdut.wen)"] = run.wen(time, 0)
+    return run, time, signals
+
+
+@pytest.mark.parametrize("pulses", [2, 3])
+@pytest.mark.parametrize("order", [1, -1])
+def test_retry_plateau_is_the_window_mean(pulses, order):
+    _, time, signals = retried_run(pulses)
+    retry = measure_retry(time, signals, 0, ["v(xdut.wwl1)", "v(xdut.wwl2)"][::order])
+    assert retry.write_cycles == pulses
+    assert retry.pulses_seen == pulses
+    assert retry.window == pytest.approx((65.35e-9, 68.95e-9), abs=1e-15)
+    assert retry.wwl_plateau_v == pytest.approx(PLATEAU, abs=1e-6)
+    second = signals["v(xdut.wwl1)"][(time > 50e-9) & (time < 72e-9)]
+    assert second.max() == pytest.approx(PEAK, abs=1e-6)
+    assert PEAK - retry.wwl_plateau_v > 0.05
+
+
 @pytest.mark.parametrize("later", [0.9, 0.6])
-def test_retry_peak_skips_first_pulse(later):
-    # a retry that lost its boost must read low, not the first pulse's 0.75 V
-    run = Run(program("retry.txt"), pulses={0: 2})
-    time, signals = run.waveforms()
-    signals["v(xdut.xwwl1.wwl)"] = run.wwl(time, 0, first=0.75, later=later)
-    signals["v(xdut.xwwl2.wwl)"] = 0 * time
-    retry = measure_retry(time, signals, 0, ["v(xdut.xwwl1.wwl)", "v(xdut.xwwl2.wwl)"])
-    assert retry.write_cycles == 2
-    assert retry.pulses_seen == 2
-    assert retry.wwl_peak_v == pytest.approx(later)
+def test_retry_plateau_skips_first_pulse(later):
+    # a retry that lost its boost must read low, not the first pulse's 0.71 V
+    _, time, signals = retried_run(levels=(FIRST, later), slope=0.0)
+    retry = measure_retry(time, signals, 0, ["v(xdut.wwl1)"])
+    assert retry.wwl_plateau_v == pytest.approx(later, abs=1e-9)
 
 
-def test_single_pulse_write_reads_as_a_missing_retry():
-    run = Run(program("retry.txt"))
-    time, signals = run.waveforms()
-    signals["v(xdut.xwwl1.wwl)"] = run.wwl(time, 0, first=0.75, later=0.9)
-    retry = measure_retry(time, signals, 0, ["v(xdut.xwwl1.wwl)"])
-    assert retry.write_cycles == 1
-    assert retry.wwl_peak_v < 0.1
+def test_single_pulse_write_has_no_plateau():
+    _, time, signals = retried_run(pulses=1)
+    with pytest.raises(TransactionError, match="WEN does not rise in the second cycle"):
+        measure_retry(time, signals, 0, ["v(xdut.wwl1)"])
+
+
+def test_missing_wen_raises():
+    _, time, signals = retried_run()
+    del signals["v(xdut.wen)"]
+    with pytest.raises(TransactionError, match="xdut.wen"):
+        measure_retry(time, signals, 0, ["v(xdut.wwl1)"])
+
+
+def test_wen_falling_inside_the_window_raises():
+    _, time, signals = retried_run()
+    signals["v(xdut.wen)"][(time > 67e-9) & (time < 80e-9)] = 0.0
+    with pytest.raises(TransactionError, match="inside the plateau window"):
+        measure_retry(time, signals, 0, ["v(xdut.wwl1)"])
+
+
+def test_late_wen_leaves_an_empty_window():
+    _, time, signals = retried_run()
+    signals["v(xdut.wen)"][(time > 60e-9) & (time < 67.05e-9)] = 0.0
+    with pytest.raises(TransactionError, match="window of write 0 is empty"):
+        measure_retry(time, signals, 0, ["v(xdut.wwl1)"])
+
+
+@pytest.mark.parametrize("at", [65.3e-9, 67.2e-9, 69.0e-9])
+def test_nan_in_the_window_raises_wherever_it_stands(at):
+    _, time, signals = retried_run()
+    signals["v(xdut.wwl1)"][int(round(at / 0.1e-9))] = float("nan")
+    with pytest.raises(TransactionError, match="not finite"):
+        measure_retry(time, signals, 0, ["v(xdut.wwl1)"])

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sram_measure.waves import WaveError, bus_at, crossings, delay, levels_at, values_at
+from sram_measure.waves import WaveError, bus_at, crossings, delay, levels_at, values_at, window_mean
 
 
 def test_ramp_crossing_is_exact():
@@ -68,3 +68,35 @@ def test_delay_sign_follows_edge_order():
         delay(time, b, a, 0.45, 1, "falling", "rising")
     with pytest.raises(WaveError):
         delay(time, a, b, 0.45, 2, "rising", "falling")
+
+
+def test_window_mean_weights_uneven_steps():
+    # 0.8 V, a 0.2 V kick from 3 to 4 ns, then 0.8 V; the uneven grid must not weigh the kick twice
+    time = np.array([0.0, 1e-9, 2.9e-9, 3e-9, 4e-9, 4.1e-9, 6e-9, 8e-9])
+    wave = np.array([0.8, 0.8, 0.8, 1.0, 1.0, 0.8, 0.8, 0.8])
+    # 6 ns at 0.8 V, 1 ns at 1.0 V and two 0.1 ns ramps at 0.9 V over 7.2 ns
+    assert window_mean(time, wave, 0.5e-9, 7.7e-9) == pytest.approx((0.8 * 6 + 1.0 + 0.9 * 0.2) / 7.2)
+
+
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 10e-9, 101)
+    ramp = 0.1 * time / 1e-9
+    assert window_mean(time, ramp, 2.25e-9, 7.05e-9) == pytest.approx(0.465, abs=1e-12)
+    assert window_mean(time, ramp[::-1], 2.25e-9, 7.05e-9) == pytest.approx(0.535, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, end", [(5e-9, 5e-9), (6e-9, 5e-9), (-1e-9, 5e-9), (5e-9, 11e-9),
+                                        (5e-9, 5.15e-9), (float("nan"), 5e-9)])
+def test_window_mean_rejects_bad_windows(start, end):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(WaveError):
+        window_mean(time, np.ones_like(time), start, end)
+
+
+@pytest.mark.parametrize("index", [20, 50, 80])
+def test_window_mean_nan_raises_wherever_it_stands(index):
+    time = np.linspace(0, 10e-9, 101)
+    wave = np.ones_like(time)
+    wave[index] = np.nan
+    with pytest.raises(WaveError, match="not finite"):
+        window_mean(time, wave, 2.05e-9, 7.95e-9)
