@@ -11,13 +11,18 @@
 XPRE  RBL PRE_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * skewed sense inverter, SO rises when RBL falls
-* strong PMOS raises the trip point so a falling RBL is seen early
+* The 6:1 width lifts the DC trip only to 50 to 58% of VDD (0.46 V at
+* ss_cold, 0.51 V at ff_hot). In a read of 0 at ss_cold SO reaches VDD/2
+* 0.56 ns after RBL passes the trip, when RBL is near 0.19 V, since the PMOS
+* has little overdrive just below it (sense_trip)
 XSP   SO RBL VDD VDD sg13_lv_pmos w=0.9u  l=0.13u ng=1
 XSN   SO RBL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * keepers
-* high side holds a precharged RBL against leakage; at 1 um length it gives
-* 1.5 uA at ss_cold, about a tenth of the read stack (gmid_on_current)
+* high side holds a precharged RBL against leakage; at 1 um length it peaks
+* at 1.5 uA at ss_cold just above the trip, where the read stack outdrives it
+* 6.5 times (5.7 at sf_cold), and it holds off 4.9 nA of column leakage at
+* ff_hot (sense_trip)
 XKP   RBL SO VDD VDD sg13_lv_pmos w=0.15u l=1.0u ng=1
 * low side holds a discharged RBL, so the sense input is driven in every
 * state, standby included

@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 
 # longest first; every script runs one ngspice at a time, so two scripts
 # at once keep to two ngspice processes
-SCRIPTS = ["delay.py", "write_margin.py", "gmid.py", "ioff.py"]
+SCRIPTS = ["delay.py", "write_margin.py", "sense_trip.py", "gmid.py", "ioff.py"]
 WORKERS = 2
 
 

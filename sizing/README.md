@@ -7,7 +7,7 @@ hand. The whole set is rebuilt by
 
     python3 sizing/build_tables.py
 
-which runs the four scripts below, two at a time, and takes about one minute on two cores.
+which runs the five scripts below, two at a time, and takes about one minute on two cores.
 It needs `PDK_ROOT` pointing at the kit and `ngspice` on the path.
 
 ## 1. Corners
@@ -36,6 +36,7 @@ that give the command that made it and the meaning and unit of every column.
 | `delay.csv`                | `delay.py`        | FO4 delay and NMOS-limited delay stages at five corners    |
 | `write_margin_sf_cold.csv` | `write_margin.py` | bitcell write trip and flip time over L_pu and W_ax        |
 | `write_margin_corners.csv` | `write_margin.py` | the same two figures for the drawn bitcell at five corners |
+| `sense_trip.csv`           | `sense_trip.py`   | read-column sense trip, keeper against the cell, read of 0  |
 
 The gm/ID tables cover L of 0.13, 0.2, 0.3, 0.5, 1 and 2 um. Current is swept in 5 mV steps
 and tabulated every 50 mV, and gm/ID is the numerical derivative of ln(ID) on the fine sweep.
@@ -76,6 +77,42 @@ within 2 mV, or the script fails. Every cell runs in its own deck. A DC converge
 at one cell's trip point re-solves the whole circuit and can upset other bistable cells in the
 same netlist.
 
+### 3.4 Sense trip
+
+The read column is read from `cells/read_column.spice` with its precharge off and its latch
+closed. Three cells from `cells/bitcell.spice` sit beside it, each on its own ammeter: the
+selected cell reading 0, the selected cell reading 1, and an unselected cell holding 0, whose
+leak is counted 15 times. In the closed-loop sweep and the transient only the cell reading 0
+is on RBL. Each cell is held in its state by its write access (WWL at VDD, write bit lines driven), because
+ngspice runs gmin stepping at the fold of the sense loop, and a free cell then settled at its
+metastable point. Besides the five corners, the script runs the crossings ss at 0.86 V, 85 C
+and ff at 0.95 V, 0 C, which take the line loads of ss_cold and ff_hot.
+
+The trip is the RBL voltage at which SO crosses VDD/2 while RBL is forced and swept in 1 mV
+steps. The keepers take their gates from SO, so the same sweep gives every current of the
+closed loop. A read of 0 would stall wherever the keeper sources more than the cell sinks at an
+RBL above the trip, so the table gives the smallest ratio of the two there. A second sweep
+closes the loop and raises RWL from a precharged RBL, and a transient ramps RWL to VDD in 150 ps
+on RBL loaded by its drawn line (`line_loads.csv`).
+
+The DC trip lies at 50 to 58% of VDD at every point. In the transient at ss_cold, SO reaches
+VDD/2 0.56 ns after RBL passes the trip, when RBL is already at 0.194 V, so the RBL level that
+a read bench shows at the SO crossing lies well below the DC trip. The main figures of
+`sense_trip.csv` are given in the table below.
+
+| corner  | trip (V) | swing to trip | smallest cell-to-keeper ratio | RWL to SO (ns) | RBL at SO = VDD/2 (V) |
+|---------|---------:|--------------:|------------------------------:|---------------:|----------------------:|
+| tt      | 0.480    | 47%           | 9.0                           | 0.63           | 0.256                 |
+| ss_cold | 0.461    | 46%           | 6.5                           | 1.27           | 0.194                 |
+| ff_hot  | 0.514    | 46%           | 13.3                          | 0.37           | 0.332                 |
+| sf_cold | 0.496    | 42%           | 5.7                           | 0.91           | 0.280                 |
+| fs_hot  | 0.474    | 50%           | 14.3                          | 0.46           | 0.253                 |
+| ss_hot  | 0.469    | 45%           | 9.1                           | 1.02           | 0.228                 |
+| ff_cold | 0.502    | 47%           | 9.9                           | 0.40           | 0.299                 |
+
+No read of 0 stalls at any point, since the cell outdrives the keeper at least 5.7 times at
+every RBL above the trip.
+
 ## 4. Model behaviour to note
 
 The tables show three effects of the SG13G2 models that go against first-order intuition.
@@ -95,6 +132,7 @@ comes from a single operating point run by hand with the same model, not from a 
 A script exits non-zero and leaves its tables untouched when ngspice is missing or exits with
 an error, when its log reports an error, a convergence failure or a time step that is too
 small, when an output file is missing or malformed, when a sweep or transient ends short of
-its stop point, or when a delay crossing or the write testbench's initial state is missing. `build_tables.py` exits non-zero when
-any script fails. Decks, logs and raw outputs are kept under `build/sizing/`, one folder per
+its stop point, or when a delay crossing, the write testbench's initial state, a sense-trip
+crossing or a cell state held through the sense sweeps is missing. `build_tables.py` exits
+non-zero when any script fails. Decks, logs and raw outputs are kept under `build/sizing/`, one folder per
 run.
