@@ -11,6 +11,7 @@ include mk/logic.mk
 include mk/flow.mk
 include mk/datasheet.mk
 include mk/model.mk
+include mk/march.mk
 
 .PHONY: all setup build layout ic tables test signoff sim crossings clean
 

@@ -18,7 +18,7 @@ import argparse
 import sys
 from pathlib import Path
 
-PROGRAMS = ("smoke", "pattern", "power")
+PROGRAMS = ("smoke", "pattern", "power", "march")
 SELECT_CODES = 4
 
 OP_END = 0
