@@ -13,7 +13,7 @@ include mk/datasheet.mk
 include mk/model.mk
 include mk/march.mk
 
-.PHONY: all setup build layout ic tables test signoff sim crossings clean
+.PHONY: all setup build layout ic wired storage-wiring tables test signoff sim crossings clean
 
 all: build signoff
 
@@ -21,7 +21,7 @@ all: build signoff
 # Build
 # ------------------------------------------------------------------------------
 
-build: cosim ic layout
+build: cosim ic wired layout
 
 # array layout, never committed
 layout:
@@ -31,6 +31,18 @@ layout:
 ic:
 	$(PYTHON) benches/make_ic.py
 	git diff --exit-code -- benches/ic_zero.inc benches/leakage_ic.inc
+
+# schematic cell with its drawn storage-node wiring, committed and rebuilt
+# here to catch a stale copy
+wired:
+	$(PYTHON) sizing/wired_cell.py
+	git diff --exit-code -- cells/bitcell_wired.spice
+
+# storage-node wiring of the drawn cell, from the array's extraction; run by
+# hand after a layout change, then make wired and commit both files
+storage-wiring: layout
+	signoff extract signoff/array.toml array
+	$(PYTHON) sizing/storage_wiring.py
 
 # sizing tables, committed; about a minute on two cores
 tables:

@@ -12,7 +12,7 @@ write_mc: one cell written both ways with its real drivers and timer
 .include ../cells/write_timer.spice
 .include ../cells/wwl_driver.spice
 .include ../cells/write_column.spice
-.include ../cells/bitcell.spice
+.include ../cells/bitcell_wired.spice
 
 VDD    vdd      0 {vdd}
 VWL    vwwl_low 0 {vwwl_low}
@@ -29,11 +29,11 @@ RWR    wr_source    wr    1k
 RHIGH  vdd high 1k
 RLOW   0   low  1k
 
-* timer, one row driver and one column
+* timer, one row driver and one column; the cell with its drawn storage-node wiring
 XTIMER clk high wr first low re pre_b wdrv wen hi vdd 0 write_timer
 XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
 XCOL   low din high wdrv wbl wblb vdd 0 write_column
-XCELL  wwl low wbl wblb vdd vdd 0 bitcell
+XCELL  wwl low wbl wblb vdd vdd 0 bitcell_wired
 
 * the other 15 cells of the row and of the column, and their wire
 * Drawn array wiring with each coupling capacitor taken to ground, plus the

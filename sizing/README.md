@@ -37,6 +37,14 @@ that give the command that made it and the meaning and unit of every column.
 | `write_margin_sf_cold.csv` | `write_margin.py` | bitcell write trip and flip time over L_pu and W_ax        |
 | `write_margin_corners.csv` | `write_margin.py` | the same two figures for the drawn bitcell at five corners |
 | `sense_trip.csv`           | `sense_trip.py`   | read-column sense trip, keeper against the cell, read of 0  |
+| `storage_wiring.csv`       | `storage_wiring.py` | extracted wiring on Q and QB of the drawn cells            |
+
+`line_loads.csv` and `storage_wiring.csv` are read from the drawn array's capacitance-only
+extraction, so `make tables` does not rebuild them: `make storage-wiring` extracts the array and
+writes the second. The cell's tables above are of the drawn cell without wiring. From
+`storage_wiring.csv`, `wired_cell.py` writes `cells/bitcell_wired.spice`, the drawn cell's devices
+with 0.450 fF from Q and 0.545 fF from QB to VSS and 0.072 fF from Q to QB, which the mismatch
+benches and the model's samples take; `make build` writes it again and fails on a stale copy.
 
 The gm/ID tables cover L of 0.13, 0.2, 0.3, 0.5, 1 and 2 um. Current is swept in 5 mV steps
 and tabulated every 50 mV, and gm/ID is the numerical derivative of ln(ID) on the fine sweep.
