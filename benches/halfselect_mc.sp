@@ -11,7 +11,7 @@ halfselect_mc: one row written with all four write cycles, half-selected cells w
 .include ../cells/wwl_driver.spice
 .include ../cells/read_column.spice
 .include ../cells/write_column.spice
-.include ../cells/bitcell.spice
+.include ../cells/bitcell_wired.spice
 .include ../cells/gates.spice
 
 VDD    vdd      0 {vdd}
@@ -32,23 +32,23 @@ XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
 XRG    high re rwlb vdd 0 nand2
 XRD    rwlb rwl vdd 0 inv wn=0.6u wp=1.2u
 
-* the row
-XC0   wwl rwl wbl0 wblb0 rbl0 vdd 0 bitcell
-XC1   wwl rwl wbl1 wblb1 rbl1 vdd 0 bitcell
-XC2   wwl rwl wbl2 wblb2 rbl2 vdd 0 bitcell
-XC3   wwl rwl wbl3 wblb3 rbl3 vdd 0 bitcell
-XC4   wwl rwl wbl4 wblb4 rbl4 vdd 0 bitcell
-XC5   wwl rwl wbl5 wblb5 rbl5 vdd 0 bitcell
-XC6   wwl rwl wbl6 wblb6 rbl6 vdd 0 bitcell
-XC7   wwl rwl wbl7 wblb7 rbl7 vdd 0 bitcell
-XC8   wwl rwl wbl8 wblb8 rbl8 vdd 0 bitcell
-XC9   wwl rwl wbl9 wblb9 rbl9 vdd 0 bitcell
-XC10  wwl rwl wbl10 wblb10 rbl10 vdd 0 bitcell
-XC11  wwl rwl wbl11 wblb11 rbl11 vdd 0 bitcell
-XC12  wwl rwl wbl12 wblb12 rbl12 vdd 0 bitcell
-XC13  wwl rwl wbl13 wblb13 rbl13 vdd 0 bitcell
-XC14  wwl rwl wbl14 wblb14 rbl14 vdd 0 bitcell
-XC15  wwl rwl wbl15 wblb15 rbl15 vdd 0 bitcell
+* the row, each cell with its drawn storage-node wiring
+XC0   wwl rwl wbl0 wblb0 rbl0 vdd 0 bitcell_wired
+XC1   wwl rwl wbl1 wblb1 rbl1 vdd 0 bitcell_wired
+XC2   wwl rwl wbl2 wblb2 rbl2 vdd 0 bitcell_wired
+XC3   wwl rwl wbl3 wblb3 rbl3 vdd 0 bitcell_wired
+XC4   wwl rwl wbl4 wblb4 rbl4 vdd 0 bitcell_wired
+XC5   wwl rwl wbl5 wblb5 rbl5 vdd 0 bitcell_wired
+XC6   wwl rwl wbl6 wblb6 rbl6 vdd 0 bitcell_wired
+XC7   wwl rwl wbl7 wblb7 rbl7 vdd 0 bitcell_wired
+XC8   wwl rwl wbl8 wblb8 rbl8 vdd 0 bitcell_wired
+XC9   wwl rwl wbl9 wblb9 rbl9 vdd 0 bitcell_wired
+XC10  wwl rwl wbl10 wblb10 rbl10 vdd 0 bitcell_wired
+XC11  wwl rwl wbl11 wblb11 rbl11 vdd 0 bitcell_wired
+XC12  wwl rwl wbl12 wblb12 rbl12 vdd 0 bitcell_wired
+XC13  wwl rwl wbl13 wblb13 rbl13 vdd 0 bitcell_wired
+XC14  wwl rwl wbl14 wblb14 rbl14 vdd 0 bitcell_wired
+XC15  wwl rwl wbl15 wblb15 rbl15 vdd 0 bitcell_wired
 
 * columns, word 1 selected, DIN = 0
 XRC0   rbl0 pre_b re rdata0 vdd 0 read_column
@@ -161,11 +161,15 @@ XLHI   hi    0 cparasitic c=45f
 .ic v(xc14.q)={0} v(xc14.qb)={vdd}
 .ic v(xc15.q)={vdd} v(xc15.qb)={0}
 
-* reltol = 1e-4, because at the default 1e-3 one sample at fs_hot crossed the
-* write phase's first edges in 65 ps steps and its Newton iterate went NaN.
-* KLU and a 1 ns largest step win back about half of the tighter tolerance's cost
-.options acct klu method=gear reltol=1e-4
-.tran 0.1n 95n 0 1n
+* Default reltol, with rshunt putting 1 Tohm from every node to ground as
+* the pattern deck does, in place of the reltol = 1e-4 that a NaN iterate on
+* an earlier netlist at fs_hot once took (Design failures, entry 17). The
+* largest step is the 0.1 ns of the other decks: with a 1 ns largest step
+* the steps grew in the quiet parts of a cycle, and 2 of 200 samples at
+* ff_hot stopped when one crossed the switching of the timer (Design
+* failures, entries 31 and 32). The run ends at the last check, 89.8 ns.
+.options acct klu method=gear rshunt=1e12
+.tran 0.1n 90n
 
 .control
 save clk wwl xc0.q xc0.qb xc1.q xc1.qb xc2.q xc2.qb xc3.q xc3.qb xc4.q xc4.qb xc5.q xc5.qb xc6.q xc6.qb xc7.q xc7.qb xc8.q xc8.qb xc9.q xc9.qb xc10.q xc10.qb xc11.q xc11.qb xc12.q xc12.qb xc13.q xc13.qb xc14.q xc14.qb xc15.q xc15.qb
