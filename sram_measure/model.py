@@ -115,6 +115,31 @@ def pulse_write(time, word_line, q, qb, rail: float, to_one: bool) -> Pulse:
 
 
 # ------------------------------------------------------------------------------
+# Write phases of one sample run
+# ------------------------------------------------------------------------------
+
+def phase(time, signals: Sequence, start: float, length: float) -> tuple[np.ndarray, ...]:
+    """Time from the phase's start, and each signal, over one write phase of
+    a run that holds several."""
+    time = np.asarray(time, dtype=float)
+    if not length > 0 or time.size < 2 or not time[0] <= start or time[-1] < start + length * (1 - 1e-9):
+        raise ModelError(f"the run does not hold the whole phase of {length * 1e9:.4g} ns from {start * 1e9:.4g} ns")
+    inside = (time >= start * (1 - 1e-9)) & (time <= (start + length) * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise ModelError(f"the phase from {start * 1e9:.4g} ns holds fewer than two points")
+    return (time[inside] - start, *(np.asarray(signal, dtype=float)[inside] for signal in signals))
+
+
+def starts_opposite(q, qb, to_one: bool) -> bool:
+    """Whether the cell holds the old value at the phase's first point, so
+    that a write to_one (or to zero) can be timed there."""
+    difference = float(np.asarray(q, dtype=float)[0] - np.asarray(qb, dtype=float)[0])
+    if not math.isfinite(difference):
+        raise ModelError("the storage nodes are not finite at the phase's start")
+    return difference < 0 if to_one else difference > 0
+
+
+# ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
 

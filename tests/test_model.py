@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sram_measure.model import (ModelError, array_signature, cell_nodes, error_pct, fit, mismatch_header,
-                                pulse_write, read_figures, share_error_pp)
+from sram_measure.model import (ModelError, array_signature, cell_nodes, error_pct, fit, mismatch_header, phase,
+                                pulse_write, read_figures, share_error_pp, starts_opposite)
 
 CASES = Path(__file__).resolve().parent / "cases"
 NS = 1e-9
@@ -128,6 +128,53 @@ def test_a_nan_or_empty_waveform_fails():
         pulse_write(TIME, word_line(), broken, qb, RAIL, True)
     with pytest.raises(ModelError):
         pulse_write(TIME[:0], word_line()[:0], q[:0], qb[:0], RAIL, True)
+
+
+# ------------------------------------------------------------------------------
+# Write phases of one sample run
+# ------------------------------------------------------------------------------
+
+def test_a_phase_is_timed_from_its_own_start():
+    q, qb = cell(11.6 * NS)
+    time, line, q_phase, qb_phase = phase(TIME, [word_line(), q, qb], 5 * NS, 13.5 * NS)
+    assert time[0] == pytest.approx(0) and time[-1] == pytest.approx(13.5 * NS)
+    assert pulse_write(time, line, q_phase, qb_phase, RAIL, True).write_time == pytest.approx(1.5 * NS, rel=1e-3)
+
+
+def test_the_second_phase_of_a_run_stands_alone():
+    up, _ = cell(11.6 * NS)
+    down = VDD - ramp(21.5 * NS)
+    q = np.where(TIME < 20 * NS, up, down)
+    line = word_line() + word_line(21 * NS, 25 * NS)
+    time, line_phase, q_phase, qb_phase = phase(TIME, [line, q, VDD - q], 20 * NS, 8 * NS)
+    assert starts_opposite(q_phase, qb_phase, False)
+    assert pulse_write(time, line_phase, q_phase, qb_phase, RAIL, False).write_time == pytest.approx(0.5 * NS, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, length", [(25 * NS, 13.5 * NS), (-1 * NS, 5 * NS), (5 * NS, 0.0)])
+def test_a_phase_outside_the_run_fails(start, length):
+    with pytest.raises(ModelError):
+        phase(TIME, [word_line()], start, length)
+
+
+def test_a_phase_of_an_empty_run_fails():
+    with pytest.raises(ModelError):
+        phase(TIME[:0], [word_line()[:0]], 0.0, 1 * NS)
+
+
+@pytest.mark.parametrize("to_one", [True, False])
+def test_a_cell_already_at_the_new_value_does_not_start_opposite(to_one):
+    q, qb = cell(None, to_one)
+    assert starts_opposite(q, qb, to_one)
+    assert not starts_opposite(q, qb, not to_one)
+
+
+def test_a_nan_at_the_phase_start_fails():
+    q, qb = cell(11.6 * NS)
+    broken = q.copy()
+    broken[0] = math.nan
+    with pytest.raises(ModelError):
+        starts_opposite(broken, qb, True)
 
 
 # ------------------------------------------------------------------------------

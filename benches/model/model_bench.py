@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from sram_measure.model import (Law, ModelError, array_signature, cell_nodes, error_pct, fit,  # noqa: E402
-                                mismatch_header, pulse_write, read_figures, share_error_pp)
+                                mismatch_header, phase, pulse_write, read_figures, share_error_pp,
+                                starts_opposite)
 from sram_measure.rawfile import RawFileError, read_raw  # noqa: E402
 from sram_measure.waves import WaveError, crossings  # noqa: E402
 
@@ -32,6 +33,13 @@ SAMPLES = 150
 MODEL_SEEDS = 8
 ROW, COLUMN = 5, 1
 FORMS = ("first_rise", "first_fall", "later_rise", "later_fall")
+
+# write phases of a sample run, one clock period apart, each 13.5 ns from
+# late in the read phase to after the next CLK rise
+SEQUENCE = ("first_rise", "later_fall", "later_rise", "first_fall")
+PERIOD = 20e-9
+PHASE_LENGTH = 13.5e-9
+FORM_PARAMETERS = ".param first_pulse=1 to_one=1"
 
 
 class BenchError(RuntimeError):
@@ -85,30 +93,55 @@ def compose(title_deck: Path, includes: list[Path], extra_before: str = "", extr
 # Block samples
 # ------------------------------------------------------------------------------
 
+def run_form(work: Path, header: Path, netlist: Path, form: str):
+    """One phase alone, from its own operating point, for a sample whose
+    sequence left that phase's start wrong."""
+    first_pulse, to_one = int(form.startswith("first")), int(form.endswith("rise"))
+    text = compose(BENCH / "write_form.sp", [header, netlist])
+    if FORM_PARAMETERS not in text:
+        raise BenchError(f"write_form.sp holds no line '{FORM_PARAMETERS}'")
+    deck = work / f"{form}.sp"
+    deck.write_text(text.replace(FORM_PARAMETERS, f".param first_pulse={first_pulse} to_one={to_one}"))
+    raw_name = "write_form.raw"
+    run_ngspice(deck, [raw_name])
+    raw = read_raw(work / raw_name)
+    (work / raw_name).unlink()
+    return raw
+
+
 def run_samples(folder: Path, header: str, netlist: Path, count: int) -> dict[str, list]:
     """Write time of each pulse form and direction, seeds 1 to count; NaN is a miss."""
     results = {form: [] for form in FORMS}
     widths = {form: [] for form in FORMS}
-    table = ["seed,form,written,write_ns,width_ns"]
+    reruns = 0
+    table = ["seed,form,written,write_ns,width_ns,alone"]
     for seed in range(1, count + 1):
         work = folder / f"seed{seed}"
         work.mkdir(parents=True, exist_ok=True)
         (work / "header.spice").write_text(mismatch_header(header, seed))
         deck = work / "run.sp"
         deck.write_text(compose(BENCH / "write_sample.sp", [work / "header.spice", netlist]))
-        run_ngspice(deck, [f"{form}.raw" for form in FORMS])
-        for form in FORMS:
-            raw = read_raw(work / f"{form}.raw")
-            rail = raw["v(vwwl_low)"][0] if form.startswith("first") else raw["v(vdd)"][0]
-            pulse = pulse_write(raw.time, raw["v(wwl)"], raw["v(xcell.q)"], raw["v(xcell.qb)"], rail,
-                                form.endswith("rise"))
+        run_ngspice(deck, ["write_sample.raw"])
+        raw = read_raw(work / "write_sample.raw")
+        for index, form in enumerate(SEQUENCE):
+            to_one = form.endswith("rise")
+            rail_name = "v(vwwl_low)" if form.startswith("first") else "v(vdd)"
+            rail = raw[rail_name][0]
+            time, word_line, q, qb = phase(raw.time, [raw["v(wwl)"], raw["v(xcell.q)"], raw["v(xcell.qb)"]],
+                                           index * PERIOD, PHASE_LENGTH)
+            alone = not starts_opposite(q, qb, to_one)
+            if alone:
+                reruns += 1
+                single = run_form(work, work / "header.spice", netlist, form)
+                time, word_line, q, qb = single.time, single["v(wwl)"], single["v(xcell.q)"], single["v(xcell.qb)"]
+            pulse = pulse_write(time, word_line, q, qb, rail, to_one)
             results[form].append(pulse.write_time)
             widths[form].append(pulse.width)
             table.append(f"{seed},{form},{int(pulse.written)},{pulse.write_time * 1e9:.6g},"
-                         f"{pulse.width * 1e9:.6g}")
-            (work / f"{form}.raw").unlink()
+                         f"{pulse.width * 1e9:.6g},{int(alone)}")
+        (work / "write_sample.raw").unlink()
     (folder / "samples.csv").write_text("\n".join(table) + "\n")
-    return {"times": results, "widths": widths}
+    return {"times": results, "widths": widths, "reruns": reruns}
 
 
 # ------------------------------------------------------------------------------
@@ -288,7 +321,8 @@ def bench(samples: int) -> None:
     show("max_write_cycles", max(int(run["max_write_cycles"]) for run in runs))
     show("first_cycle_error_pct", error_pct(nominal, macro["macro_write_ns"]))
 
-    show("ngspice_runs", samples + 1)
+    show("form_reruns", sampled["reruns"])
+    show("ngspice_runs", samples + sampled["reruns"] + 1)
     show("sample_cpu_s", sample_cpu)
     show("macro_cpu_s", macro_cpu)
 

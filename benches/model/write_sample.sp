@@ -3,37 +3,39 @@ model write sample: one cell, first and later pulse, both directions
 * write_sample.sp  one mismatch sample of the model bench
 *------------------------------------------------------------------------------
 * The model bench puts the corner's mismatch header and netlist after the
-* title line. One write phase a run: the cell starts at the opposite value
-* and the write phase gives one pulse, short at VWWL_LOW with FIRST high, or
-* at VDD for the whole phase with FIRST low. The same sample is run four
-* times, first and later pulse in each direction; alterparam and reset keep
-* its mismatch.
+* title line. One transient from one operating point gives four write phases,
+* each from the opposite value: a short pulse at VWWL_LOW to 1, a VDD pulse to
+* 0, a VDD pulse to 1 and a short pulse to 0. A VDD pulse always flips the
+* cell, so only a first pulse to 1 that misses leaves the next phase's start
+* wrong, and the bench then runs that phase alone (write_form.sp).
 *
-* Each run starts late in the read phase, CLK high and the controller's
-* inputs settled, which halves its time points. Nothing of the write waits
-* on the read phase once it has settled, and its one latch, the timer's
-* write request, is set to the state that the idle cycle before it leaves.
-
-.param first_pulse=1 to_one=1
+* The run starts late in the read phase, CLK high and the controller's
+* inputs settled, with the timer's write request set to the state that the
+* idle cycle before it leaves. The first phase thus starts from the operating
+* point, as the macro bench's write does, and the later ones from the bit-line
+* levels that the phase before left. FIRST and DIN change 4 ns after each CLK
+* rise, once WDRV has fallen, so the bit lines never swing under a falling
+* word line (the write_mc bench keeps DIN for its verify cycles for the same
+* reason).
 
 VDD    vdd      0 {vdd}
 VWL    vwwl_low 0 {vwwl_low}
 VCLK   clk_source 0 PULSE({vdd} 0 1n 0.1n 0.1n 9.9n 20n)
 RCLK   clk_source clk 200
 
-* controller side, settled since CLK rise
-VFIRST first_source 0 {first_pulse*vdd}
-VDIN   din_source   0 {to_one*vdd}
+* controller side
+VFIRST first_source 0 PWL(0 {vdd} 15n {vdd} 15.1n 0 55n 0 55.1n {vdd})
+VDIN   din_source   0 PWL(0 {vdd} 15n {vdd} 15.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0)
 RFIRST first_source first 1k
 RDIN   din_source   din   1k
 RHIGH  vdd high 1k
 RLOW   0   low  1k
 
-* timer, one row driver and one column
+* timer, one row driver and one column; the cell with its drawn storage-node wiring
 XTIMER clk high high first low re pre_b wdrv wen hi vdd 0 write_timer
 XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
 XCOL   low din high wdrv wbl wblb vdd 0 write_column
-XCELL  wwl low wbl wblb vdd vdd 0 bitcell
+XCELL  wwl low wbl wblb vdd vdd 0 bitcell_wired
 
 * the other 15 cells of the row and of the column, and their wire
 * Drawn array wiring with each coupling capacitor taken to ground, plus the
@@ -51,33 +53,17 @@ XLHI   hi    0 cparasitic c=45f
 XLRE   re    0 cparasitic c=60f
 XLPRE  pre_b 0 cparasitic c=40f
 
-.ic v(xcell.q)={(1-to_one)*vdd} v(xcell.qb)={to_one*vdd}
+.ic v(xcell.q)=0 v(xcell.qb)={vdd}
 .ic v(xtimer.xh0.x)={vdd} v(xtimer.wl)=0
 
 .options acct method=gear
-.tran 0.1n 13.5n
+.tran 0.1n 73.5n
 
 .control
 set filetype=binary
 save clk wen wwl vdd vwwl_low xcell.q xcell.qb
 run
-write first_rise.raw
-alterparam to_one=0
-reset
-save clk wen wwl vdd vwwl_low xcell.q xcell.qb
-run
-write first_fall.raw
-alterparam first_pulse=0
-alterparam to_one=1
-reset
-save clk wen wwl vdd vwwl_low xcell.q xcell.qb
-run
-write later_rise.raw
-alterparam to_one=0
-reset
-save clk wen wwl vdd vwwl_low xcell.q xcell.qb
-run
-write later_fall.raw
-rusage time
+write write_sample.raw
+rusage time tranpoints
 .endc
 .end

@@ -1,0 +1,62 @@
+model write form: one cell, one pulse from the opposite value
+*------------------------------------------------------------------------------
+* write_form.sp  one write phase of a model bench sample
+*------------------------------------------------------------------------------
+* The model bench puts the corner's mismatch header and netlist after the
+* title line, and sets the form: short pulse at VWWL_LOW with FIRST high or
+* VDD pulse for the whole phase with FIRST low, to 1 or to 0. It runs this
+* deck for a phase of a sample whose start the sample's own sequence left
+* wrong, which only a missed first pulse does. The cell starts at the
+* opposite value, late in the read phase, from the operating point.
+
+.param first_pulse=1 to_one=1
+
+VDD    vdd      0 {vdd}
+VWL    vwwl_low 0 {vwwl_low}
+VCLK   clk_source 0 PULSE({vdd} 0 1n 0.1n 0.1n 9.9n 20n)
+RCLK   clk_source clk 200
+
+* controller side, settled since CLK rise
+VFIRST first_source 0 {first_pulse*vdd}
+VDIN   din_source   0 {to_one*vdd}
+RFIRST first_source first 1k
+RDIN   din_source   din   1k
+RHIGH  vdd high 1k
+RLOW   0   low  1k
+
+* timer, one row driver and one column; the cell with its drawn storage-node wiring
+XTIMER clk high high first low re pre_b wdrv wen hi vdd 0 write_timer
+XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
+XCOL   low din high wdrv wbl wblb vdd 0 write_column
+XCELL  wwl low wbl wblb vdd vdd 0 bitcell_wired
+
+* the other 15 cells of the row and of the column, and their wire
+* Drawn array wiring with each coupling capacitor taken to ground, plus the
+* other cells' devices by charge at ss_cold, as in the write_mc bench.
+* 25.1 fF of wire, 30 access gates 6.2 fF
+XLWWL  wwl  0 cparasitic c=31.3f
+* 10.1 fF of wire, 15 access drains 2.9 fF
+XLWBL  wbl  0 cparasitic c=13.0f
+* 12.2 fF of wire, 15 access drains 3.0 fF
+XLWBLB wblb 0 cparasitic c=15.2f
+* the other 15 drivers and columns on the timer's outputs
+XLWEN  wen   0 cparasitic c=85f
+XLWDRV wdrv  0 cparasitic c=85f
+XLHI   hi    0 cparasitic c=45f
+XLRE   re    0 cparasitic c=60f
+XLPRE  pre_b 0 cparasitic c=40f
+
+.ic v(xcell.q)={(1-to_one)*vdd} v(xcell.qb)={to_one*vdd}
+.ic v(xtimer.xh0.x)={vdd} v(xtimer.wl)=0
+
+.options acct method=gear
+.tran 0.1n 13.5n
+
+.control
+set filetype=binary
+save clk wen wwl vdd vwwl_low xcell.q xcell.qb
+run
+write write_form.raw
+rusage time tranpoints
+.endc
+.end
