@@ -364,5 +364,102 @@ flow are listed in the table below.
        largest write-cycle count at the slow corners, where a first pulse
        can miss.
      - ``tests/faults/timer_first_slip.patch``, which must fail
-       model_slow_write_cycles.
+       model_retry_write_cycles, a row of sf_cold alone (design
+       failure 34).
+     - yes
+
+6. Findings on the signed-off macro
+-----------------------------------
+
+The signed-off macro was read again, with its runs, before the bank of four
+arrays was planned. The findings of that reading that bear on the macro are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R6-1
+     - The schematic bitcell had no storage-node wiring, while the drawn
+       cell carries 0.52 fF on Q and 0.62 fF on QB, 0.07 fF of each from
+       Q to QB. write_mc, halfselect_mc and the model's samples therefore
+       wrote a faster cell than the drawn one, which would explain the
+       model's 11.7 and 12.0% disagreement with the extracted macro at
+       ff_hot and fs_hot.
+     - serious
+     - The schematic benches take ``cells/bitcell_wired.spice``, the drawn
+       cell's devices with its extracted storage-node wiring as estimated
+       wire load: 0.450 fF from Q and 0.545 fF from QB to VSS and 0.072 fF
+       from Q to QB, the means over the 256 cells of the drawn array
+       (``sizing/storage_wiring.py``). The drawn cell itself carries no wire
+       load, since LVS of the array fails a schematic that holds ideal
+       elements; ``make build`` writes the wired copy again from the drawn
+       cell and fails if the committed one differs.
+     - Rows model_agreement at every corner, write_mismatch and
+       first_cycle_yield at ss_cold and halfselect_mismatch at ff_hot, in
+       CI. With the wiring the first-pulse write of the samples is 10 to
+       19% longer, and model_agreement moved from 7.3, 2.1, 11.7, 3.4 and
+       12.0% to 3.8, 11.8, 1.7, 14.5 and 2.8% at tt, ss_cold, ff_hot,
+       sf_cold and fs_hot, and the share of the model bench's 150 samples
+       written by the first pulse, both ways, from 1, 0.980, 1, 0.977 and 1
+       to 1, 0.977, 1, 0.977 and 1 (``make model-bench`` on the work tree of
+       commit f39da9a, then the CI script's run of commit 1584c6b, which
+       gave the same figures). write_mc's first-cycle yield at ss_cold, the
+       only corner where it runs, went from 0.965 to 0.955 over 200 samples
+       (the CI runs of commits 359af3d and 1584c6b). The slow corners now
+       read high, against a limit of 15%. The likely cause, not checked by a run, is that the benches'
+       wire loads follow the cap corner, 1.1 at ss_cold and sf_cold, while
+       the extracted array's do not (design failure 14).
+     - yes
+   * - R6-2
+     - The retried-pulse figure was the peak of WWL in the second pulse,
+       which read the 20 mV gate-drain kick as WEN falls (0.8796 V on the
+       0.86 V supply in smoke at ss_cold), not the level that the rows were
+       written for.
+     - serious
+     - The figure is the mean of WWL from 3 ns after WEN rise to 1 ns
+       before the next CLK rise, inside the pulse. The rows and their
+       0.84 V limit are unchanged.
+     - Row retry_typical_vdd_pulse at tt and retry_pattern_vdd_pulse at
+       every corner, in CI; post-script tests on a kicked plateau whose mean and
+       peak differ (``tests/test_waves.py``, ``tests/test_transactions.py``,
+       ``tests/test_post.py``). The smoke bench, run with ``signoff sim``
+       outside CI: 0.900000 V at tt against a peak of 0.921421 V, and
+       0.860000 V at ss_cold against 0.8796 V.
+     - yes
+   * - R6-3
+     - The reasoning beside the sense inverter said that its skew raised
+       the trip point, and gave the keeper a 1:10 ratio, with no trip
+       figure behind either.
+     - margin
+     - ``sizing/sense_trip.py`` sweeps the sense inverter's trip in DC at
+       every corner and at ss at 85 C and ff at 0 C. The trip lies at 0.461
+       to 0.514 V (42 to 50% of the swing to cover), and the cell outdrives
+       the keeper at least 5.7 times (sf_cold) at every RBL above the trip.
+       The sizes stay; the comments beside the sense inverter and keeper
+       now give these figures.
+     - The sizing table ``sizing/tables/sense_trip.csv`` (``make
+       tables``); row read_access at ss_cold, in CI.
+     - yes
+   * - R6-4
+     - The sign-off took 450 core-minutes (5,055 s on eight cores), about
+       225 minutes on a two-core machine against CI's 120.
+     - blocking
+     - halfselect_mc at the default reltol with rshunt and its stop at its
+       last check, the model bench with one operating point a sample, the
+       planted model fault aimed at a row of one corner, and the locked
+       rows ordered so that the longest runs start first. halfselect_mc
+       keeps the 0.1 ns largest step of the other decks, since with a 1 ns
+       one 2 of 200 samples stopped (design failure 32).
+     - The per-bench table of the CI script's run of commit 1584c6b in the
+       README, section 5: 334.4 core-minutes and 2,945 s, against 450.2
+       and 5,055 s before. The aim of 300 core-minutes is not reached and
+       stands in the list of open items: the six pattern runs take 179 at
+       their 0.1 ns step (design failures 31 and 35).
      - yes

@@ -538,3 +538,198 @@ ss_cold, ff_hot, sf_cold and fs_hot (0.880 and 0.973 V at ss_cold and
 ff_hot with the earlier deck), and 0.830 V at 0.81 V. They took 137,250
 points in all and 1,881 to 2,011 s each, the rows 4,199 s, and the whole run
 5,055 s on this machine.
+
+31. Stops of the extracted macro where a step spans a gate cascade
+------------------------------------------------------------------
+
+The pattern deck with a 1 ns largest step (``.tran {period/200} {98*period}
+0 1n``, xtrtol = 7 and rshunt = 1e12 as in CI) stops at sf_cold with
+'timestep too small' at 104.037 ns, timestep 1.25e-21 s, 'cause unrecorded'.
+A copy of this deck with only its ``.tran`` line changed, and ``show all``
+after the run, was run with ``signoff sim`` at sf_cold on the extracted
+array twice (once with ``delmin = 0.15n`` added, which changed nothing): both
+stopped at the same time, after 404 time points and 150 to 158 s of analysis,
+and after the stop every device read NaN.
+
+The saved waveforms give the state at the stop. The first write of the
+pattern had taken its short pulse: WEN stood at VDD, WWL5 had settled at
+0.712 V on the 0.71 V underdrive rail and the cell had flipped. The accepted
+steps had grown in the quiet pulse, 0.13, 0.17, 0.19, 0.20, 0.28, 0.30, 0.41
+and 0.47 ns, and the next one tried was about twice the last. In a run of
+the same deck that also saved the timer's nodes, the slow node of the short
+pulse (S1) stood at 0.40 V and SE had just begun to rise at the stop, so the
+chain that ends the short pulse was about to switch: SE, the NAND2 to SX, the
+NAND4 to WEN0, WE1, WE2 and WEN, which drives 85 fF and the 16 word-line
+drivers. A step of 0.8 ns spans the whole chain, so its Newton solve starts
+with every stage at its old level and must find the new level of seven
+gain stages at once. ngspice named no node.
+
+Why a smaller step does not recover was read in ngspice's source, not shown
+by a run. After a failed Newton solve, the transient analysis cuts the step
+by eight and solves again. ngspice's built-in device models then start from a
+prediction made from their stored charges and voltages, but a device loaded
+through OSDI, as the kit's PSP transistors are, is linearised at the last
+iterate of the failed solve. Once one solve has diverged, every retry starts
+from the diverged voltages, and the step falls to 1e-21 s. The stop of entry
+17 (halfselect_mc, where H1T switches the WDRV chain of the 16 column
+drivers) and that of entry 20 (the pattern, at a write phase's start) came
+at the same kind of point, where a chain of gates switches inside one step.
+
+The fix is in the decks: every deck of the macro keeps its largest step at
+period/200 (0.1 ns at 50 MHz), shorter than every stage of the chain. In the
+March run at sf_cold below, from VDD/2 to VDD/2: S1 to SE 0.44 ns, SE to SX
+0.35, SX to WEN0 0.20, WEN0 to WE1 0.14, WE1 to WE2 0.10, WE2 to WEN 0.29
+and WEN to the word line 0.45 ns, 1.1 ns from SE to WEN. The circuit is not
+changed: the chain is the timer's, and a step that spans it is a setting of
+the deck. The co-simulated decks that run traffic also keep rshunt = 1e12
+(entry 20).
+
+A March C- over words 0 to 3 of rows 0 and 15 (``benches/march.sp``,
+``make march``, the program in ``benches/cosim/programs/march.txt``) was run
+at sf_cold with the pattern deck's settings except its truncation control:
+trtol at the 1 that ngspice sets in a deck with d_cosim devices, as in the
+smoke and power decks (``signoff sim`` of a copy of the bench with its
+xtrtol removed and the suspects saved, outside CI). It stopped with
+'timestep too small' at 1.62103 us, timestep 1.25e-22 s, 'cause unrecorded',
+after 29,661 points and 3,042 s of analysis. The stop came 1.0 ns after the
+CLK fall of the write cycle of ``W 03 F`` that follows ``R 03`` in the
+element down (r0, w1), as RE fell (0.17 V at the stop): RE closes the 16
+read latches and its NAND2 gates release the read word line, so 16 latches,
+16 NAND2 gates and RWL0's driver switch together. Coupling from that edge
+had lifted SEL0, RWL0, the sense node SO and the latches' inner node 6 to
+19 mV above VDD. The accepted steps were 16 to 54 ps, so here the stop did
+not come from a step spanning the chain; which device's iterate failed first
+was not found, and ngspice again did not recover. With xtrtol = 7, the
+pattern deck's setting, the same program at sf_cold ran to its end (0
+errors over 40 checked reads, 40 writes each in one pulse, 30,056 points and
+3,023 s of analysis), and at fs_hot, with ``signoff sim`` on the work tree of
+commit 1584c6b (changes to documents only), also to its end (0 errors over
+40 checked reads, 40 writes each in one pulse, 31,050 points and 2,131 s of
+analysis). The March bench keeps the pattern deck's settings.
+The smoke and power decks keep trtol at 1, since the smoke bench's figures
+are edge times; both run at tt only, where they have not stopped.
+
+32. Half-select samples that stopped at the default reltol
+----------------------------------------------------------
+
+halfselect_mc ran at reltol = 1e-4 with a 1 ns largest step (entry 17) and
+on to 95 ns, 5 ns past its last check, at 1,653 to 1,765 points a sample.
+Each setting below was run with ``signoff sim`` of the bench at ff_hot, 200
+samples, on the schematic row without the storage-node wiring of the
+design review's R6-1, side by side on the machine's eight cores, outside
+CI. The reference is the deck then in CI: 0 flips, a smallest Q - QB of
+0.93943 V, 340,521 points and 7,143 s of analysis in all (35.7 s a sample on
+the loaded machine).
+
+1. The default reltol with rshunt = 1e12, KLU, the 1 ns largest step and the
+   run ended at 90 ns: 198 samples ran with 0 flips, at about 580 points
+   and 17 s a sample, and their margins were within 0.22 mV of the
+   reference on the 158 samples compared. Two samples stopped with
+   'timestep too small', seed 29 at 52.106 ns and seed 53 at 22.803 ns.
+   In each the steps had grown in a quiet stretch, and the stop came where
+   the timer switches. Seed 29 stopped 2.11 ns after a CLK rise, where RE
+   rises (2.06 ns after CLK at ff_hot in the model bench's macro run),
+   after steps of 0.07 to 0.15 ns. Seed 53 stopped 2.80 ns after a CLK
+   fall, with the short pulse on its plateau and its end due about 3.9 ns
+   after CLK fall (WEN 1.47 ns after CLK fall, and a pulse of 2.44 ns); the
+   last steps had grown to 0.26 and 0.50 ns, so the next, about twice the
+   last, reached the pulse's end. These are the stops of entry 31.
+2. Those two samples again, from their run folders, with ngspice alone: a
+   0.1 ns largest step ran them in 1,151 and 1,149 points, a 0.2 ns one in
+   824 and 804, and reltol = 1e-4 with the 1 ns step in 1,488 and 1,498.
+   Their margins were 0.940999, 0.941007 and 0.941004 V for seed 29 and
+   0.940673, 0.940703 and 0.940606 V for seed 53, against 0.941004 and
+   0.940606 V in the reference.
+3. The default reltol with rshunt = 1e12, KLU, the 0.1 ns largest step of
+   the other decks and the run ended at 90 ns, the deck now in CI:
+   all 200 samples ran with 0 flips, a smallest Q - QB of 0.939572 V and
+   every margin within 0.25 mV of the reference (0.08 mV higher on
+   average), in 230,823 points (1,127 to 1,173 a sample) and 3,617 s of
+   analysis, about half the reference's time on the same machine. The
+   largest step, not the tolerance, is what the stops called for: the steps
+   that crossed the timer's switching were the long ones of entry 31.
+   In the CI script's run of commit 1584c6b, on the cell with its
+   storage-node wiring, it gave 0 flips over 200 samples and a smallest
+   Q - QB of 0.939977 V, in 230,837 points and 53.1 core-minutes.
+4. The deck of item 3 with a 0.2 ns largest step, on the cell with its
+   storage-node wiring, against that CI run (``signoff sim`` at ff_hot,
+   200 samples, 7 at a time, outside CI): 199 samples ran with 0 flips and
+   margins within 0.15 mV of the CI run's (0.01 mV lower on average), in
+   164,687 points against 229,681 and 2,789 s of analysis against 3,171 s
+   for the same samples, 28% fewer points and 12% less time. Sample 34
+   stopped with 'timestep too small' at 40.550 ns, ngspice naming the node
+   clk, so the deck keeps the 0.1 ns step.
+
+The deck of item 3 was also run at fs_hot, where a sample of an earlier
+netlist had stopped at the default reltol (entry 17), on commit 1584c6b with
+``signoff sim``, 200 samples, outside CI: all 200 ran, with 0 flips and a
+smallest Q - QB of 0.938885 V, in 220,154 points and 2,507 s of analysis.
+
+33. Storage-node wiring in the drawn cell fails LVS
+---------------------------------------------------
+
+The storage-node wiring of the drawn cell (design review, R6-1) was first
+added to ``cells/bitcell.spice`` as three ``cparasitic`` loads. The array's
+LVS (``signoff run signoff/array.toml --only lvs``) then failed: the array's
+schematic held 768 ideal elements, three in each cell, which cannot be drawn.
+The drawn cell is unchanged, and ``sizing/wired_cell.py`` writes
+``cells/bitcell_wired.spice``, its devices with the three loads, which the
+mismatch benches and the model's samples take. The loads are the means over
+the 256 cells of the capacitance-only extraction (``sizing/storage_wiring.py``,
+``sizing/tables/storage_wiring.csv``): 0.5225 fF in all on Q and 0.6171 fF on
+QB, 0.0724 fF of each from Q to QB.
+
+34. Model samples that took four operating points each
+------------------------------------------------------
+
+The model bench ran each block sample as four transients of 13.5 ns, one a
+pulse form, each from its own operating point (entry 27), and its planted
+fault ran it again at ss_cold and sf_cold. A sample is now one transient from
+one operating point, 73.5 ns long, that writes the cell four times, one
+clock period apart: a short pulse to 1, a VDD pulse to 0, a VDD pulse to 1
+and a short pulse to 0. Each phase is read over the same 13.5 ns window as
+before, and each starts from the opposite value. Only a short pulse to 1 that
+misses leaves the next phase's start wrong; the bench then runs that phase
+alone from its own operating point (``benches/model/write_form.sp``) and
+prints the count as form_reruns.
+
+The new bench was run with ``signoff sim`` at the five corners on the
+schematic cell without the wiring of the design review's R6-1, two corners at
+a time beside other runs, outside CI, and set against the corner table then
+committed, which the old bench had fitted. The misses of every form and
+model_agreement (7.29, 2.11, 11.73, 3.42 and 11.96% at tt, ss_cold, ff_hot,
+sf_cold and fs_hot) came out the same as in the CI script's run of commit
+359af3d. The median of the short pulse to 1, which still starts from the
+operating point, was the same to four digits at every corner; that of the
+short pulse to 0, now the fourth phase, moved by at most 0.11%, the
+later-pulse medians by at most 0.35%, t_short by at most 0.15% and the full
+pulse by at most 0.57%. The log-normal sigmas moved by -2.5 to +1.2%, except that
+of the VDD pulse to 0 at fs_hot, 0.0607 before and 0.0673 now (+11%): that
+phase now starts 20 ns after the short pulse to 1 has written the cell, with
+the bit lines and the timer where that write left them, and no longer from an
+operating point of its own. Samples missing the short pulse to 1 took the
+rerun 4 times at ss_cold and 4 times at sf_cold, and at no other corner. The
+samples took 409 to 466 s of CPU a corner on the loaded machine, against
+618 to 684 s in the CI script's run of commit 359af3d.
+
+The planted timer fault (``tests/faults/timer_first_slip.patch``) is now
+aimed at a project row of sf_cold alone, model_retry_write_cycles (at most 2
+write cycles), so that its rerun is one model-bench run instead of two. Under
+the fault the model wrote with up to 5 cycles at sf_cold in the CI run of
+commit 359af3d, and again in the CI script's run of commit 1584c6b, where the
+rerun took 7.2 core-minutes and the three faults 442 s of wall time.
+
+35. Pattern with a wider largest step
+-------------------------------------
+
+The six pattern runs take about 43% of the sign-off's CPU, with most of
+their points at the 0.1 ns largest step. A 0.2 ns largest step was tried at
+sf_cold on the extracted array, beside the deck in CI, both with ``signoff
+sim`` of the pattern on the same loaded machine, outside CI. Both ran to
+the end with the same figures: 0 errors over 28 checked reads, 28 writes of
+at most 2 write cycles (2.03571 a write on average), and a retried pulse of
+0.86 V. The wider step took 15,291 points against 22,342, but 2,001 s of
+analysis against 2,009 s: each point took about half as much CPU again, as
+the Newton solves of the longer steps took more iterations. The 1 ns step
+of entry 31 stopped. The pattern deck keeps the step of period/200.
+

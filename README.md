@@ -51,42 +51,41 @@ The blocks and their device counts are listed in the table below. Each is one fi
 
 The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
-schematics; the mismatch benches load each line as the drawn array does. Unless the table says
-otherwise, each figure comes from the CI script's run on a clean clone of commit 359af3d on this
-machine (`signoff run signoff/sram256.toml`, 8 cores), which ended SIGNOFF PASS with no open item,
-every planted fault caught. The figures of the rows in the first table below are the same as in the
-CI run of commit 0bc5ee2, the one before the model, the controller's benches and flow were added,
-except the peaks of the retried pulse in the pattern, whose deck now runs at ngspice's default
-truncation tolerance (section 5). The results are given in the table below.
+schematics; the mismatch benches use the schematic cell with its drawn storage-node wiring and load
+each line as the drawn array does. Unless the table says otherwise, each figure comes from the CI
+script's run on a clean clone of commit 1584c6b on this machine (`signoff run
+signoff/sram256.toml`, 8 cores), which ended SIGNOFF PASS with no open item, every planted fault
+caught. The retried pulse's figure is the mean of WWL from 3 ns after WEN rise to 1 ns before the
+next CLK rise, inside the pulse; the earlier runs gave its peak. The results are given in the table
+below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
 | function_typical (smoke.errors) | 0 | 0 | tt | extracted array |
-| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.921 V | tt | extracted array |
+| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.900 V | tt | extracted array |
 | read_access | <= 10 ns | 1.47 ns (RE 4.05 ns after CLK) | ss_cold | extracted array |
 | pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | all five | extracted array |
-| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.920, 0.881, 0.972, 0.879, 0.969 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted array |
-| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.830 V | tt | extracted array |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.900, 0.860, 0.950, 0.860, 0.950 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted array |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.810 V | tt | extracted array |
 | write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted line loads |
-| first_cycle_yield (stretch) | >= 0.9 | 0.965 | ss_cold | same run |
-| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.939 V | ff_hot | schematic cell, extracted line loads |
+| first_cycle_yield (stretch) | >= 0.9 | 0.955 | ss_cold | same run |
+| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.940 V | ff_hot | schematic cell, extracted line loads |
 | standby_leakage | <= 2 uA | 0.997 uA | ff_hot | extracted array |
 | active_power | <= 100 uW | 53.5 uW | tt | extracted array |
 | array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
 | far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
 
-The model, logic and flow rows come from the same CI run of commit 359af3d, which gave every figure
-of the CI run of commit 79180c6 again; that run gave those of commit 8f6dcd8 and added the row
-model_slow_write_cycles. Their figures are the same as those of the `signoff sim` runs of one bench
-that fitted the committed corner table (`make model-bench` into build/model/CORNER, on the work tree
-of commit 9a7aa1e with the new files not yet committed). They are given in the table below.
+The model, logic and flow rows come from the same CI run of commit 1584c6b. The model's corner
+table was fitted by `make model-bench` (build/model/CORNER) on the cell with its drawn storage-node
+wiring, and the CI run gave the same figures again. They are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| model_agreement | <= 15% | 7.3, 2.1, 11.7, 3.4, 12.0% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
-| model_first_cycle_share (project) | <= 2 points | 0, 0.22, 0, 0.16, 0 points | same | model against 150 schematic-cell samples |
+| model_agreement | <= 15% | 3.8, 11.8, 1.7, 14.5, 2.8% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
+| model_first_cycle_share (project) | <= 2 points | 0, 0.16, 0, 0.16, 0 points | same | model against 150 schematic-cell samples |
 | model_write_cycles (project) | 1 to 4 | 1, 2, 1, 2, 1 | same | model |
 | model_slow_write_cycles (project) | 1 to 2 | 2, 2 | ss_cold, sf_cold | model |
+| model_retry_write_cycles (project) | 1 to 2 | 2 | sf_cold | model |
 | logic_bench | 0 failures | 0 in 59,734 checks | tt | controller RTL against the model, Icarus |
 | logic_reset | 0 unknowns | 0 in 2,225 checks | tt | controller RTL, Icarus |
 | flow_routed | 0 violations | 0 | kit's corners | routed controller |
@@ -99,7 +98,7 @@ to 0.95 V, so the flow rows give the controller's timing at the kit's corners on
 own corners the window is shown by smoke runs with the controller's edges placed at each bound, on
 the extracted array outside CI (`make crossings`), as given in section 4.
 
-In the write_mc samples at ss_cold, the first-cycle write time ran from 1.23 to 3.81 ns and t_short
+In the write_mc samples at ss_cold, the first-cycle write time ran from 1.35 to 4.11 ns and t_short
 from 4.17 to 5.09 ns. The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
 
@@ -127,16 +126,20 @@ table below.
 | smoke, slow transistors, best-case wiring | ss_cold_bcs | 0 errors, retry in 2 write cycles, second pulse 0.877 V, RE 3.98 ns after CLK, 3.64 ns after the last input edge |
 | smoke, fast transistors, worst-case wiring | ff_hot_wcs | 0 errors, retry in 2 write cycles, second pulse 0.972 V, RE 1.97 ns after CLK, 1.63 ns after the last input edge |
 | write_mc, 200 samples | sf_cold | 1 to 2 write cycles, first-cycle yield 0.955, first-cycle write time 0.69 to 2.86 ns, t_short 3.26 to 3.93 ns |
-| halfselect_mc, 200 samples | fs_hot | 0 flips, smallest Q - QB 0.938 V |
+| halfselect_mc, 200 samples, deck of commit 1584c6b | fs_hot | 0 flips, smallest Q - QB 0.939 V (0.938885 V), 220,154 points, 2,507 s of analysis; 0.938 V with the earlier deck and the cell without its storage-node wiring |
 | pattern, 0.81 V, 25 MHz, deck before rshunt | ss_cold, ff_hot, fs_hot | 0 errors, 2 write cycles at most, retried pulse 0.828, 0.829, 0.826 V |
 | pattern, 0.81 V, 25 MHz, deck before rshunt | sf_cold | no figure: stopped with 'timestep too small' at 3.026 us (Design failures, entry 20) |
 | pattern, 0.81 V, 25 MHz, deck with rshunt = 1e12 | sf_cold | 0 errors, 2 write cycles at most, retried pulse 0.830 V (Design failures, entry 20) |
+| march (March C- over words 0 to 3 of rows 0 and 15, `make march`) | sf_cold | 0 errors over 40 checked reads, 40 writes each in one write cycle, 30,056 points, 3,023 s of analysis |
+| march | fs_hot | 0 errors over 40 checked reads, 40 writes each in one write cycle, 31,050 points, 2,131 s of analysis |
 | smoke with the write bit lines saved | ff_hot | released bit lines from -0.131 to 1.060 V; they matter little for standby_leakage (Design failures, entry 18) |
 
 The wire-cap crossing corners are in `crossings/passives.toml`. Only the capacitors that the
 periphery's netlists place follow the wire-cap corner there; the extracted wiring of the array is a
-fixed value. The first row and the two rows at 0.81 V were run on commit 6922d75, the others on
-commit 65daadc, whose decks and netlists for these benches are the same.
+fixed value. The first row and the two rows at 0.81 V were run on commit 6922d75, the halfselect_mc
+row and the March row at fs_hot on commit 1584c6b, the March row at sf_cold on the work tree from
+which commit 5b7bd71 took the March bench, and the others on commit 65daadc, whose decks and
+netlists for those benches are the same as 6922d75's.
 
 ## 3. Quick start
 
@@ -153,19 +156,27 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built, the list holds no row, and the CI run of commit 359af3d ended SIGNOFF PASS on both
-configurations. Under the planted model fault the model's largest write-cycle count was 5 at ss_cold
-and sf_cold in that run (row model_slow_write_cycles), and the planted logic fault gave 294 failures
-of the logic bench.
+is built, and the CI run of commit 1584c6b ended SIGNOFF PASS on both configurations. The list holds
+one row of the project's own, the CI script's CPU, which is over its aim (section 5). Under the
+planted model fault the model's largest write-cycle count was 5 at sf_cold in that run (row
+model_retry_write_cycles), under the planted driver fault the smoke bench read 1 error, and the
+planted logic fault gave 294 failures of the logic bench.
 
 The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
-They are rebuilt as follows: the model bench at every corner into build/model (about 13 core-minutes
+They are rebuilt as follows: the model bench at every corner into build/model (about 8 core-minutes
 a corner), the table from those runs, the histograms from the model, and the datasheet from the
 figures copied from a whole sign-off run.
 
 ```
 make model-bench model-table histograms
 make datasheet-values datasheet
+```
+
+The March C- bench over words 0 to 3 of rows 0 and 15 of the extracted macro runs outside CI, at
+sf_cold and fs_hot, about an hour of one core each (results in section 2):
+
+```
+make march
 ```
 
 One bench at one corner, as the crossings and the nominal-cell figures of section 2 were made, with
@@ -256,47 +267,53 @@ trtol, with the step of period/200 and rshunt; at tt, sf_cold and fs_hot on the 
 ran to the end of each run at 50 MHz and at 0.81 V in 22,342 to 24,290 points and 1,852 to 1,957 s
 of analysis, with the same errors and write cycles as the earlier deck (Design failures, entry 30).
 
-The CI script's run on a clean clone of commit 359af3d, alone on this machine's 8 cores, took
-5,055 s of wall time in all. Its `make all` took 5,030 s of wall time and 450.2 core-minutes of
-CPU, against an aim of 240 core-minutes: the rows took 4,199 s and the planted faults 786 s. The
-script prints each ngspice deck's cost from ngspice's own accounting, as given in the table below.
+The CI script's run on a clean clone of commit 1584c6b, alone on this machine's 8 cores, took
+2,945 s of wall time in all. Its `make all` took 2,922 s of wall time and 334.4 core-minutes of CPU,
+against an aim of 300 (the aim is on `signoff/pending`): the rows took 2,449 s and the planted faults
+442 s. The script prints each ngspice deck's cost from ngspice's own accounting, as given in the table
+below.
 
 | bench | runs | time points | analysis CPU, core-minutes | longest run, s |
 |---|---:|---:|---:|---:|
-| pattern | 6 | 137,250 | 195.7 | 2,011 |
-| halfselect_mc | 200 | 340,521 | 102.5 | 45 |
-| write_mc | 200 | 508,400 | 21.1 | 10 |
-| power | 1 | 7,361 | 10.3 | 615 |
-| smoke | 1 | 5,452 | 7.7 | 464 |
-| read | 1 | 773 | 2.0 | 118 |
-| leakage | 1 | 404 | 1.6 | 99 |
-| all | 410 | 1,000,161 | 340.9 | |
+| pattern | 6 | 137,250 | 179.1 | 1,836 |
+| halfselect_mc | 200 | 230,837 | 53.1 | 20 |
+| write_mc | 200 | 508,389 | 17.8 | 6 |
+| power | 1 | 7,361 | 10.0 | 600 |
+| smoke | 1 | 5,452 | 6.9 | 415 |
+| read | 1 | 773 | 1.8 | 110 |
+| leakage | 1 | 404 | 1.7 | 104 |
+| all | 410 | 890,466 | 270.5 | |
 
-The six pattern runs took 21,622 to 23,910 points and 1,881 to 2,011 s of analysis each, against
-215,401 points in all and up to 3,206 s a run with the earlier deck in the CI run of commit 79180c6.
+The model bench is a command and prints its own CPU: 377 to 439 s of samples and 63 to 79 s of
+macro write a corner, 39.3 core-minutes over the five corners. The planted faults rerun one row
+each: the model bench at sf_cold (7.2 core-minutes), the smoke bench at tt (426 s of analysis) and
+the logic bench (2 s). The flow and the logic bench take about a minute each.
 
-The model bench is a command and prints its own cost. In the same run it took 10.3 to 11.4
-core-minutes of samples and 1.1 to 1.6 of macro write a corner, 60.1 core-minutes over the five
-corners. The planted model fault runs it once more at ss_cold and sf_cold, the corners of the row
-model_slow_write_cycles, one run on each of the two cores that the sign-off tool gives each of the
-three faults. The logic bench takes a few seconds and the flow about a minute.
+The script also places the rows' runs, each with the wall time it took here, on fewer cores in the
+order in which they started. That estimate of the rows' wall time is 160 minutes on two cores, 80 on
+four and 41 on eight (40.8 measured), to which the faults add about 8 minutes on two cores. Each run
+took its time here on a machine whose eight cores were all busy; on two cores, with less memory
+traffic, the runs would be shorter, by how much was not measured. On two cores the sign-off would
+therefore not fit CI's 120 minutes, and on four it would, with about half an hour to spare.
 
-The CI script's run of commit 79180c6 took 6,620 s on this machine, but its run on the CI service
-did not finish within the limit of 7,200 s, and that of commit 8f6dcd8 took 7,830 s here, since its
-model fault re-ran the model bench at every corner (Design failures, entries 29 and 30). The CI runs
-of commit 0bc5ee2, before the model, took 6,463 s of wall time and 473.1 core-minutes, and those of
-commits 6922d75 and e2a4c41 6,358 s and 6,491 s. On commit 79180c6 the CI service ran at least 9%
-slower than this machine; at 9% slower the run of 359af3d would take about 5,500 s there, about a
-quarter inside the limit, and it stays inside the limit up to about 42% slower.
+Against the CI run of commit 359af3d (5,055 s, 450.2 core-minutes), the cut is 116 core-minutes:
 
-The aim is not reached. The six pattern runs take 196 of the 450 core-minutes, at up to 34 minutes
-each on the loaded machine, the 400 mismatch samples 124, and the model bench with its fault's two
-runs 86 (25.7 of them in the fault). The sign-off tool starts the runs of the macro in the order of
-its rows, so the stretch pattern starts only after every mismatch sample has started and then runs
-almost alone, and the planted faults run after every row: the wall time is bounded by the samples,
-one pattern run and the faults. The 1 ns step with xtrtol 7, which took 12,149 points and 1,140 s
-against 22,930 points and 1,543 s for the pattern deck's settings on the schematic array at tt,
-stopped with 'timestep too small' at other corners (above).
+- halfselect_mc at the default reltol with rshunt, its 0.1 ns largest step and its stop at its last
+  check: 53.1 core-minutes against 102.5, all 200 samples at ff_hot with 0 flips (Design failures,
+  entry 32);
+- the model bench with one transient from one operating point a sample: 39.3 core-minutes against
+  60.1 (Design failures, entry 34);
+- the planted model fault aimed at a row of sf_cold alone: one model-bench run, 442 s for the three
+  faults against 786 s;
+- the long runs first in the locked order of the rows, so that the stretch pattern no longer runs
+  almost alone at the end: 2,449 s of rows against 4,199 s.
+
+The six pattern runs took 21,622 to 23,910 points and 1,746 to 1,836 s of analysis each. They take
+179 of the 334 core-minutes and bound the figure: their step is held at 0.1 ns, since a 1 ns largest
+step stopped with 'timestep too small' at sf_cold (Design failures, entry 31) and a 0.2 ns step took
+the same CPU in fewer points (entry 35), and their length and count are the locked rows'. A 0.2 ns
+largest step in halfselect_mc took 28% fewer points and 12% less CPU, but one of 200 samples stopped
+(entry 32).
 
 ## 6. Model and controller flow
 
@@ -312,15 +329,19 @@ one-hot, or an unknown input gives unknown outputs.
 
 The corner table `model/sram256_corners.svh` is generated from the model bench's logs. The model
 bench (`benches/model/model_bench.py`) runs at each corner through the sign-off netlist. It runs 150
-fixed-seed samples of the schematic cell with its real driver, column and timer and the extracted
-line loads, each with a first and a later pulse in both directions on the same seed, and fits the
-table. It then builds the whole macro from the sign-off netlist and the top's wiring alone and writes
+fixed-seed samples of the schematic cell with its drawn storage-node wiring (`cells/bitcell_wired.spice`),
+its real driver, column and timer and the extracted line loads. A sample is one transient from one
+operating point that writes the cell four times, one clock period apart: a short pulse to 1, a VDD
+pulse to 0, a VDD pulse to 1 and a short pulse to 0. A sample that misses the short pulse to 1 has
+its next phase run again alone (`benches/model/write_form.sp`). The bench fits the table from the
+four write times of each sample. It then builds the whole macro from the sign-off netlist and the top's wiring alone and writes
 one nominal cell, so the drawn array's extraction is simulated, and it prints which array it was
 (kind, device and wiring-capacitor counts, a hash of its text). At tt, the layout key gave array
 hash 40cd654a6fc9 with 7,628 wiring capacitors and a write time of 0.487 ns, and `--schematic` gave
 d2251816a3c9 with none and 0.315 ns. Last, it runs the model with the new fit and prints
 first_cycle_error_pct, the model's first-cycle share against the samples', and the model's largest
-write-cycle count. A bench costs 12 to 13 core-minutes a corner, nine tenths of it in the samples.
+write-cycle count. In the CI run of commit 1584c6b a bench cost 7.5 to 8.5 core-minutes a corner,
+85% of it in the samples.
 
 The write-cycle histograms (`make histograms`, `doc/write_cycles.csv`, model) come from 10,000 random
 writes and a March C- over the 64 words at each corner. Every write took one write cycle at tt,
@@ -364,10 +385,10 @@ takes about a minute.
 
 ## 8. Not done yet
 
-Every part of the specification is built, and `signoff/pending` holds no row. Of what is built,
-these were not done:
+Every part of the specification is built. `signoff/pending` holds one row, the CI script's CPU (section 5).
+Of what is built, these were not done:
 
-- The CI aim of 240 core-minutes is not reached (section 5).
+- `make all` takes 334.4 core-minutes in CI, over the aim of 300 (section 5 and `signoff/pending`).
 - Starting from the initial conditions instead of an operating point ended the leakage bench's
   stuck operating point (Design failures, entry 19). It was not tried in the other decks, whose
   operating points finish.
@@ -376,15 +397,24 @@ these were not done:
 - The excursion of the released write bit lines was measured in a smoke run. Standby straight after
   a write was not simulated; the leakage bench starts from its stored state and writes nothing.
 - The drawn array is judged without mismatch. The two mismatch benches use the schematic cell with
-  the extracted line loads.
-- The pattern at sf_cold stopped with 'timestep too small' on the extracted array when a Newton
-  iterate went NaN. The pattern deck's rshunt = 1e12 lets it run, but which device gave the first
-  NaN was not found, and why the shunt prevents it was not shown (Design failures, entry 20). Only
-  the pattern deck sets it. Whether reltol = 1e-4 would also avoid the stop is not known: its one
-  complete run was made with a co-simulation built with the wrong shim (Design failures, entry 21).
-- The model's nominal first-cycle write time is below the extracted macro's at every corner, by 7 to
-  12% at tt, ff_hot and fs_hot against a limit of 15%. The samples' line loads hold the other cells'
-  device capacitance at its ss_cold charge, which may be the cause. This was not checked.
+  its drawn storage-node wiring and the extracted line loads.
+- The stops of the extracted macro with 'timestep too small' came where a step spans a chain of
+  switching gates (Design failures, entries 31 and 32), and ngspice did not recover from a failed
+  step. That it cannot recover because a device loaded through OSDI is linearised at the failed
+  iterate was read in ngspice's source, not shown by a run, and which device's iterate fails first
+  was not found. The decks avoid the stops with their settings (a largest step of 0.1 ns, rshunt and,
+  for the long co-simulated runs, xtrtol = 7); the circuit is unchanged. The March program with the
+  tight truncation control of the smoke and power decks stopped at sf_cold as RE fell, with steps of
+  16 to 54 ps, and that stop was not explained further. The smoke and power decks keep that control,
+  run at tt only, and have not stopped there.
+- The model's nominal first-cycle write time, fitted on the cell with its drawn storage-node
+  wiring, reads 11.8 and 14.5% above the extracted macro's at ss_cold and sf_cold, against a limit of
+  15% (3.8, 1.7 and 2.8% at tt, ff_hot and fs_hot). The benches' wire loads follow the cap corner
+  and the extracted array's do not (Design failures, entry 14), which is the likely cause; it was not
+  checked by a run.
+- The pattern runs about 7.5 cycles past the end of its program at 50 MHz (at sf_cold the program
+  finished at 1,810 ns of 1,960 ns), a margin for writes that take more cycles than the forced
+  retry; it was kept.
 - The flow's budgets on the system-side ports (inputs arriving from 0 to 4 ns after CLK, outputs
   needed 4 ns before the next edge) are the project's own choice, since the processor side is not
   specified.
