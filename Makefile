@@ -30,7 +30,10 @@ layout:
 # array initial conditions, committed and rebuilt here to catch a stale copy
 ic:
 	$(PYTHON) benches/make_ic.py
-	git diff --exit-code -- benches/ic_zero.inc benches/leakage_ic.inc
+	git diff --exit-code -- benches/ic_zero.inc benches/leakage_ic.inc benches/bank_ic.inc \
+	    benches/bank_leakage_ic.inc
+	@test -z "$$(git status --porcelain -- benches/bank_ic.inc benches/bank_leakage_ic.inc)" \
+	    || { echo "make ic: the bank's initial conditions are not committed" >&2; exit 1; }
 
 # schematic cell with its drawn storage-node wiring, committed and rebuilt
 # here to catch a stale copy

@@ -6,7 +6,9 @@
 Writes benches/ic_zero.inc, every cell of the macro xdut at Q = 0, and
 benches/leakage_ic.inc, the three macros of the leakage bench: xzero all 0,
 xone all 1, and xhalf with rows 0 to 7 at 1 and rows 8 to 15 at 0, so every
-bit line sees eight cells of each value.
+bit line sees eight cells of each value. benches/bank_ic.inc holds the four
+macros of the bank bench at Q = 0, and benches/bank_leakage_ic.inc the four
+of the bank's leakage bench with xhalf's mixed pattern.
 """
 
 from pathlib import Path
@@ -41,6 +43,10 @@ def main():
         ("every cell at Q = 1", "xone", lambda row: True),
         ("rows 0 to 7 at Q = 1, rows 8 to 15 at Q = 0", "xhalf", lambda row: row < 8),
     ])
+    macros = [f"xbank.xm{index}" for index in range(4)]
+    write("bank_ic.inc", [("every cell at Q = 0", macro, lambda row: False) for macro in macros])
+    write("bank_leakage_ic.inc", [("rows 0 to 7 at Q = 1, rows 8 to 15 at Q = 0", macro, lambda row: row < 8)
+                                  for macro in macros])
 
 
 if __name__ == "__main__":

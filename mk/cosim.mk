@@ -6,6 +6,8 @@ COSIM_BUILD    := build/cosim
 COSIM_BENCH    := benches/cosim
 COSIM_PROGRAMS := $(wildcard $(COSIM_BENCH)/programs/*.txt)
 COSIM_SOURCES  := rtl/sram_ctrl.sv $(COSIM_BENCH)/request_driver.sv $(COSIM_BENCH)/sram256_cosim.sv
+BANK_PROGRAMS  := $(wildcard $(COSIM_BENCH)/bank_programs/*.txt)
+BANK_SOURCES   := rtl/sram_ctrl.sv $(COSIM_BENCH)/request_driver.sv $(COSIM_BENCH)/sram1k_cosim.sv
 COSIM_JOBS     ?= 2
 
 # Source of the d_cosim shim that ships with ngspice
@@ -13,7 +15,7 @@ NGSPICE_SHIM   ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/s
 
 .PHONY: cosim lint-rtl ctrl-test cosim-probe
 
-cosim: $(COSIM_BUILD)/sram256_cosim.so
+cosim: $(COSIM_BUILD)/sram256_cosim.so $(COSIM_BUILD)/sram1k_cosim.so
 
 # ------------------------------------------------------------------------------
 # Program ROM
@@ -21,6 +23,11 @@ cosim: $(COSIM_BUILD)/sram256_cosim.so
 
 $(COSIM_BUILD)/programs.svh: $(COSIM_BENCH)/make_program.py $(COSIM_PROGRAMS)
 	python3 $(COSIM_BENCH)/make_program.py --programs $(COSIM_BENCH)/programs --output $@
+
+# the bank's program, in a folder of its own so its include keeps the name
+$(COSIM_BUILD)/bank/programs.svh: $(COSIM_BENCH)/make_program.py $(BANK_PROGRAMS)
+	python3 $(COSIM_BENCH)/make_program.py --programs $(COSIM_BENCH)/bank_programs --output $@ \
+	    --names bank --words 0x100
 
 # ------------------------------------------------------------------------------
 # Patched shim
@@ -42,27 +49,36 @@ $(COSIM_BUILD)/shim/verilator_shim.cpp: $(NGSPICE_SHIM)/verilator_shim.cpp
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
-# Shared object for d_cosim
+# Shared objects for d_cosim
 # ------------------------------------------------------------------------------
 # vlnggen names its output after a .v source and leaves .so for a .sv one, so
 # it runs in a folder of its own and the result is renamed.
+# $(call vlnggen,top module,sources,include folder)
+
+define vlnggen
+	rm -rf $(COSIM_BUILD)/vlnggen_$(1)
+	mkdir -p $(COSIM_BUILD)/vlnggen_$(1)
+	cp -P $(COSIM_BUILD)/shim/verilator_shim.cpp $(COSIM_BUILD)/shim/verilator_main.cpp \
+	    $(COSIM_BUILD)/shim/ngspice $(COSIM_BUILD)/vlnggen_$(1)/
+	cd $(COSIM_BUILD)/vlnggen_$(1) && ngspice vlnggen -- -Wall --top-module $(1) \
+	    -I$(abspath $(3)) $(abspath $(2)) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@if [ ! -f $(COSIM_BUILD)/vlnggen_$(1)/.so ]; then \
+	    cat $(COSIM_BUILD)/vlnggen_$(1)/vlnggen.log; \
+	    echo "cosim.mk: vlnggen made no shared object for $(1)" >&2; exit 1; fi
+	@if ! grep -q -- '-o verilator_shim.o \.\./verilator_shim.cpp' $(COSIM_BUILD)/vlnggen_$(1)/vlnggen.log; then \
+	    cat $(COSIM_BUILD)/vlnggen_$(1)/vlnggen.log; \
+	    echo "cosim.mk: vlnggen did not compile the patched shim for $(1)" >&2; exit 1; fi
+	mv $(COSIM_BUILD)/vlnggen_$(1)/.so $(COSIM_BUILD)/$(1).so
+endef
 
 $(COSIM_BUILD)/sram256_cosim.so: $(COSIM_SOURCES) $(COSIM_BUILD)/programs.svh \
                                  $(COSIM_BUILD)/shim/verilator_shim.cpp
-	rm -rf $(COSIM_BUILD)/vlnggen
-	mkdir -p $(COSIM_BUILD)/vlnggen
-	cp -P $(COSIM_BUILD)/shim/verilator_shim.cpp $(COSIM_BUILD)/shim/verilator_main.cpp \
-	    $(COSIM_BUILD)/shim/ngspice $(COSIM_BUILD)/vlnggen/
-	cd $(COSIM_BUILD)/vlnggen && ngspice vlnggen -- -Wall --top-module sram256_cosim \
-	    -I$(abspath $(COSIM_BUILD)) $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1 \
-	    || { cat vlnggen.log; exit 1; }
-	@if [ ! -f $(COSIM_BUILD)/vlnggen/.so ]; then \
-	    cat $(COSIM_BUILD)/vlnggen/vlnggen.log; \
-	    echo "cosim.mk: vlnggen made no shared object" >&2; exit 1; fi
-	@if ! grep -q -- '-o verilator_shim.o \.\./verilator_shim.cpp' $(COSIM_BUILD)/vlnggen/vlnggen.log; then \
-	    cat $(COSIM_BUILD)/vlnggen/vlnggen.log; \
-	    echo "cosim.mk: vlnggen did not compile the patched shim" >&2; exit 1; fi
-	mv $(COSIM_BUILD)/vlnggen/.so $@
+	$(call vlnggen,sram256_cosim,$(COSIM_SOURCES),$(COSIM_BUILD))
+
+$(COSIM_BUILD)/sram1k_cosim.so: $(BANK_SOURCES) $(COSIM_BUILD)/bank/programs.svh \
+                                $(COSIM_BUILD)/shim/verilator_shim.cpp
+	$(call vlnggen,sram1k_cosim,$(BANK_SOURCES),$(COSIM_BUILD)/bank)
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -8,15 +8,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .rawfile import RawFileError, read_raw
-from .transactions import (ProgramError, TransactionError, check_transactions, count_operations,
-                           measure_retry, read_program)
-from .waves import WaveError, crossings, delay, values_at
+from .transactions import (BANK_ADDRESS_BITS, ProgramError, TransactionError, check_transactions,
+                           count_operations, measure_retry, read_program, sample_monitors)
+from .waves import WaveError, crossings, delay, levels_at, values_at
 from .blocks import BlockError, halfselect, input_margin, pulse_width, read_access, supply, write_cycles
 from .worst import WorstCaseError
 
 ROOT = Path(__file__).resolve().parent.parent
 PROGRAMS = ROOT / "benches" / "cosim" / "programs"
+BANK_PROGRAM = ROOT / "benches" / "cosim" / "bank_programs" / "bank.txt"
+BANKS = 4
 BENCHES = ("pattern", "smoke", "power")
 BLOCK_BENCHES = ("read", "write_mc", "halfselect_mc")
 PERIOD = 20e-9
@@ -53,7 +57,11 @@ def main(argv: list[str] | None = None) -> int:
     retry.add_argument("--wen", default="v(xdut.wen)", help="WEN node that times the plateau window")
     retry.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
     retry.add_argument("--timing", action="store_true", help="also the input margin before RE rise")
+    commands.add_parser("bank", help="transactions, retried write and output levels of bank.raw")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "bank":
+        return bank_main()
 
     bench = arguments.bench if arguments.command == "retry" else arguments.command
     if bench in BLOCK_BENCHES:
@@ -80,6 +88,62 @@ def main(argv: list[str] | None = None) -> int:
     if arguments.command == "retry":
         start, end = retried.window
         print(f"retried pulse averaged from {start * 1e9:.2f} to {end * 1e9:.2f} ns", file=sys.stderr)
+    show(figures)
+    return 0
+
+
+def bank_figures(raw, expected: int) -> tuple[dict[str, float], list[str]]:
+    """Transactions of the bank bench, its retried write to macro 0, and its pins' levels."""
+    result = check_transactions(raw.time, raw, expected, address_bits=BANK_ADDRESS_BITS)
+    retried = measure_retry(raw.time, raw, 0, ["v(xbank.xm0.wwl5)"], wen_node="v(xbank.xm0.wen)",
+                            address_bits=BANK_ADDRESS_BITS)
+    figures = result.figures() | {"retry_write_cycles": retried.write_cycles,
+                                  "retry_wwl_plateau_v": retried.wwl_plateau_v}
+    figures |= bank_pin_figures(raw)
+    return figures, result.problems
+
+
+def bank_pin_figures(raw) -> dict[str, float]:
+    """Macro outputs away from both rails, and read or write selects of more than the addressed macro.
+
+    The outputs are sampled where the controller samples them, just before each
+    CLK rise, from the first request taken on. Two tied outputs driving against
+    each other would sit near VDD/2 there. The selects are sampled 5 ns after
+    each rise, when the controller's outputs have settled.
+    """
+    vdd = supply(raw)
+    samples = sample_monitors(raw.time, raw, vdd, BANK_ADDRESS_BITS)
+    taken = np.flatnonzero(samples.request & samples.ready)
+    if taken.size == 0:
+        raise TransactionError("no request was taken, so no output level was sampled")
+    edges = samples.edges[taken[0]:]
+    before = edges - 1e-9
+    outputs = [f"v(dout{macro}_{bit})" for macro in range(BANKS) for bit in range(4)]
+    outputs += [f"v(done{macro})" for macro in range(BANKS)]
+    midlevel = 0
+    for node in outputs:
+        level = values_at(raw.time, raw[node], before)
+        midlevel += int(np.count_nonzero((level > 0.2 * vdd) & (level < 0.8 * vdd)))
+    after = edges[edges + 5e-9 <= raw.time[-1]] + 5e-9
+    reads = np.array([levels_at(raw.time, raw[f"v(rd{macro})"], after, vdd / 2) for macro in range(BANKS)])
+    writes = np.array([levels_at(raw.time, raw[f"v(wr{macro})"], after, vdd / 2) for macro in range(BANKS)])
+    conflicts = (reads.sum(axis=0) > 1) | (writes & ~reads).any(axis=0)
+    return {"output_midlevel_samples": midlevel, "level_samples": len(outputs) * len(before),
+            "select_conflicts": int(np.count_nonzero(conflicts))}
+
+
+def bank_main() -> int:
+    try:
+        folder = run_folder()
+        raw = read_raw(folder / "bank.raw")
+        expected = count_operations(read_program(BANK_PROGRAM, 1 << BANK_ADDRESS_BITS))
+        figures, problems = bank_figures(raw, expected)
+        figures |= accounting(folder / "run.log")
+    except (RawFileError, ProgramError, TransactionError, WaveError, BlockError, KeyError) as error:
+        print(f"sram_measure.post bank: {error}", file=sys.stderr)
+        return 1
+    for problem in problems:
+        print(f"miss: {problem}", file=sys.stderr)
     show(figures)
     return 0
 

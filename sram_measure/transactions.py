@@ -11,8 +11,9 @@ import numpy as np
 
 from .waves import WaveError, bus_at, crossings, levels_at, window_mean
 
-ADDRESS_BITS = 6
-DATA_BITS    = 4
+ADDRESS_BITS      = 6
+BANK_ADDRESS_BITS = 8
+DATA_BITS         = 4
 COUNT_BITS   = 3
 WORDS        = 1 << ADDRESS_BITS
 
@@ -47,7 +48,7 @@ class Operation:
     cycles: int | None = None
 
 
-def parse_program(text: str, source: str = "program") -> list[Operation]:
+def parse_program(text: str, source: str = "program", words_max: int = WORDS) -> list[Operation]:
     operations = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split("#", 1)[0].split()
@@ -56,9 +57,9 @@ def parse_program(text: str, source: str = "program") -> list[Operation]:
         where = f"{source}:{number}"
         kind = words[0].upper()
         if kind == "W" and len(words) == 3:
-            operations.append(Operation("W", _hex(words[1], WORDS, where), _hex(words[2], 1 << DATA_BITS, where)))
+            operations.append(Operation("W", _hex(words[1], words_max, where), _hex(words[2], 1 << DATA_BITS, where)))
         elif kind == "R" and len(words) == 2:
-            operations.append(Operation("R", _hex(words[1], WORDS, where)))
+            operations.append(Operation("R", _hex(words[1], words_max, where)))
         elif kind == "I" and len(words) == 2:
             try:
                 cycles = int(words[1], 10)
@@ -72,13 +73,13 @@ def parse_program(text: str, source: str = "program") -> list[Operation]:
     return operations
 
 
-def read_program(path: str | Path) -> list[Operation]:
+def read_program(path: str | Path, words_max: int = WORDS) -> list[Operation]:
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise ProgramError(f"{path}: cannot read program ({error.strerror})") from None
-    operations = parse_program(text, str(path))
+    operations = parse_program(text, str(path), words_max)
     if count_operations(operations) == 0:
         raise ProgramError(f"{path}: program holds no read or write")
     return operations
@@ -116,6 +117,7 @@ class Samples:
     write_fail: np.ndarray
     write_count: np.ndarray
     finished: bool
+    address_bits: int = ADDRESS_BITS
 
 
 def signal(signals: Mapping[str, np.ndarray], node: str) -> np.ndarray:
@@ -125,7 +127,8 @@ def signal(signals: Mapping[str, np.ndarray], node: str) -> np.ndarray:
     raise TransactionError(f"monitor '{node}' is not in the waveforms")
 
 
-def sample_monitors(time, signals: Mapping[str, np.ndarray], vdd: float | None = None) -> Samples:
+def sample_monitors(time, signals: Mapping[str, np.ndarray], vdd: float | None = None,
+                    address_bits: int = ADDRESS_BITS) -> Samples:
     time = np.asarray(time, dtype=float)
     clock = signal(signals, "clk")
     if vdd is None:
@@ -153,7 +156,7 @@ def sample_monitors(time, signals: Mapping[str, np.ndarray], vdd: float | None =
         complete=complete,
         request=level("m_req", before),
         write_enable=level("m_we", before),
-        address=bus("m_addr", ADDRESS_BITS, before),
+        address=bus("m_addr", address_bits, before),
         write_data=bus("m_wdata", DATA_BITS, before),
         ready=level("m_ready", before),
         read_valid=level("m_rvalid", after),
@@ -161,6 +164,7 @@ def sample_monitors(time, signals: Mapping[str, np.ndarray], vdd: float | None =
         write_fail=level("m_wfail", after),
         write_count=bus("m_wcycles", COUNT_BITS, after),
         finished=crossings(time, signal(signals, "m_finished"), threshold, "rising").size > 0,
+        address_bits=address_bits,
     )
 
 
@@ -230,8 +234,8 @@ class Result:
 
 
 def check_transactions(time, signals: Mapping[str, np.ndarray], expected_operations: int,
-                       vdd: float | None = None) -> Result:
-    samples = sample_monitors(time, signals, vdd)
+                       vdd: float | None = None, address_bits: int = ADDRESS_BITS) -> Result:
+    samples = sample_monitors(time, signals, vdd, address_bits)
     result = replay(samples)
     issued = len(result.writes) + len(result.reads)
     if issued < expected_operations:
@@ -243,8 +247,8 @@ def check_transactions(time, signals: Mapping[str, np.ndarray], expected_operati
 
 def replay(samples: Samples) -> Result:
     result = Result(finished=samples.finished)
-    shadow = np.zeros(WORDS, dtype=np.int64)
-    known = np.ones(WORDS, dtype=bool)
+    shadow = np.zeros(1 << samples.address_bits, dtype=np.int64)
+    known = np.ones(1 << samples.address_bits, dtype=bool)
     edge_count = samples.edges.size
 
     # a write holds ready low until it completes, so no later request can pass it
@@ -317,12 +321,13 @@ class Retry:
 
 
 def measure_retry(time, signals: Mapping[str, np.ndarray], write_index: int, wwl_nodes: Sequence[str],
-                  vdd: float | None = None, wen_node: str = "xdut.wen") -> Retry:
+                  vdd: float | None = None, wen_node: str = "xdut.wen",
+                  address_bits: int = ADDRESS_BITS) -> Retry:
     """Pulse count and WWL plateau of the second pulse of write `write_index` (0 is the first)."""
     if not wwl_nodes:
         raise TransactionError("no WWL node given")
     time = np.asarray(time, dtype=float)
-    samples = sample_monitors(time, signals, vdd)
+    samples = sample_monitors(time, signals, vdd, address_bits)
     result = replay(samples)
     if not 0 <= write_index < len(result.writes):
         raise TransactionError(f"write {write_index} asked for, the run issued {len(result.writes)} writes")

@@ -11,7 +11,10 @@ Each line of a program is one operation:
     I <cycles>                hold req low for this many cycles (decimal)
 
 Text after '#' is a comment. The program select code is the position of the
-program in PROGRAMS.
+program in the --names list. A ROM word holds the operation in bits 21:20,
+the address in bits 19:12, the data in bits 11:8 and the idle count in bits
+7:0; the macro's programs keep their addresses below 0x40 and the bank's
+below 0x100.
 """
 
 import argparse
@@ -20,13 +23,14 @@ from pathlib import Path
 
 PROGRAMS = ("smoke", "pattern", "power", "march")
 SELECT_CODES = 4
+WORD_BITS = 22
 
 OP_END = 0
 OP_WRITE = 1
 OP_READ = 2
 OP_IDLE = 3
 
-ADDR_MAX = 0x3F
+MACRO_WORDS = 0x40
 DATA_MAX = 0xF
 IDLE_MAX = 255
 
@@ -36,7 +40,7 @@ class ProgramError(Exception):
 
 
 def encode(kind, addr=0, data=0, count=0):
-    return (kind << 18) | (addr << 12) | (data << 8) | count
+    return (kind << 20) | (addr << 12) | (data << 8) | count
 
 
 def parse_hex(text, limit, what, where):
@@ -49,7 +53,7 @@ def parse_hex(text, limit, what, where):
     return value
 
 
-def parse_program(path):
+def parse_program(path, words_max):
     words = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         where = f"{path}:{number}"
@@ -59,11 +63,11 @@ def parse_program(path):
         op = fields[0].upper()
 
         if op == "W" and len(fields) == 3:
-            addr = parse_hex(fields[1], ADDR_MAX, "address", where)
+            addr = parse_hex(fields[1], words_max - 1, "address", where)
             data = parse_hex(fields[2], DATA_MAX, "data", where)
             words.append((encode(OP_WRITE, addr, data), f"W {addr:02X} {data:X}"))
         elif op == "R" and len(fields) == 2:
-            addr = parse_hex(fields[1], ADDR_MAX, "address", where)
+            addr = parse_hex(fields[1], words_max - 1, "address", where)
             words.append((encode(OP_READ, addr), f"R {addr:02X}"))
         elif op == "I" and len(fields) == 2:
             if not fields[1].isdigit() or not 1 <= int(fields[1]) <= IDLE_MAX:
@@ -73,26 +77,28 @@ def parse_program(path):
         else:
             raise ProgramError(f"{where}: cannot parse '{line.strip()}'")
 
-    if not any(word >> 18 in (OP_WRITE, OP_READ) for word, _ in words):
+    if not any(word >> 20 in (OP_WRITE, OP_READ) for word, _ in words):
         raise ProgramError(f"{path}: no read or write")
     words.append((encode(OP_END), "end"))
     return words
 
 
-def build_rom(folder):
+def build_rom(folder, names=PROGRAMS, words_max=MACRO_WORDS):
+    if not 1 <= len(names) <= SELECT_CODES:
+        raise ProgramError(f"between 1 and {SELECT_CODES} programs can be selected, not {len(names)}")
     found = {path.stem: path for path in folder.glob("*.txt")}
-    unknown = sorted(set(found) - set(PROGRAMS))
+    unknown = sorted(set(found) - set(names))
     if unknown:
         raise ProgramError(f"{folder}: programs without a select code: {', '.join(unknown)}")
-    missing = [name for name in PROGRAMS if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise ProgramError(f"{folder}: missing programs: {', '.join(missing)}")
 
     rom = []
     starts = []
-    for name in PROGRAMS:
+    for name in names:
         starts.append(len(rom))
-        rom.extend((word, f"{name}: {text}") for word, text in parse_program(found[name]))
+        rom.extend((word, f"{name}: {text}") for word, text in parse_program(found[name], words_max))
 
     # Unused select codes play an empty program
     while len(starts) < SELECT_CODES:
@@ -101,7 +107,7 @@ def build_rom(folder):
     return rom, starts
 
 
-def render(rom, starts, command):
+def render(rom, starts, command, names=PROGRAMS):
     address_bits = max(1, (len(rom) - 1).bit_length())
     lines = [
         "// ------------------------------------------------------------------------------",
@@ -114,14 +120,14 @@ def render(rom, starts, command):
         "",
         f"localparam logic [PROGRAM_ADDRESS_BITS-1:0] PROGRAM_START [{SELECT_CODES}] = '{{",
     ]
-    names = PROGRAMS + ("empty",) * (SELECT_CODES - len(PROGRAMS))
+    names = tuple(names) + ("empty",) * (SELECT_CODES - len(names))
     for index, start in enumerate(starts):
         separator = "," if index < SELECT_CODES - 1 else " "
         entry = f"{address_bits}'d{start}{separator}"
         lines.append(f"  {entry:<8}  // select {index}: {names[index]}")
-    lines += ["};", "", "localparam logic [19:0] PROGRAM_ROM [PROGRAM_WORDS] = '{"]
+    lines += ["};", "", f"localparam logic [{WORD_BITS - 1}:0] PROGRAM_ROM [PROGRAM_WORDS] = '{{"]
     lines += [
-        f"  20'h{word:05X}{',' if index < len(rom) - 1 else ' '}  // {index:3d} {text}"
+        f"  {WORD_BITS}'h{word:06X}{',' if index < len(rom) - 1 else ' '}  // {index:3d} {text}"
         for index, (word, text) in enumerate(rom)
     ]
     lines += ["};", ""]
@@ -133,17 +139,23 @@ def main():
     parser.add_argument("--programs", type=Path, default=Path("benches/cosim/programs"),
                         help="folder of NAME.txt programs")
     parser.add_argument("--output", type=Path, default=Path("build/cosim/programs.svh"))
+    parser.add_argument("--names", default=",".join(PROGRAMS),
+                        help="programs in select-code order, comma-separated")
+    parser.add_argument("--words", type=lambda text: int(text, 0), default=MACRO_WORDS,
+                        help="addressable words, 0x40 for the macro and 0x100 for the bank")
     args = parser.parse_args()
+    names = tuple(name for name in args.names.split(",") if name)
 
     try:
-        rom, starts = build_rom(args.programs)
+        rom, starts = build_rom(args.programs, names, args.words)
     except ProgramError as error:
         print(f"make_program.py: {error}", file=sys.stderr)
         return 1
 
-    command = f"python3 benches/cosim/make_program.py --programs {args.programs} --output {args.output}"
+    command = (f"python3 benches/cosim/make_program.py --programs {args.programs} --output {args.output}"
+               f" --names {','.join(names)} --words {args.words:#x}")
     args.output.parent.mkdir(parents=True, exist_ok=True)
-    args.output.write_text(render(rom, starts, command))
+    args.output.write_text(render(rom, starts, command, names))
     print(f"{args.output}: {len(rom)} words, starts {starts}")
     return 0
 

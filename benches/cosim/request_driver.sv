@@ -2,16 +2,21 @@
 // request_driver.sv  plays a request program into the controller
 // ------------------------------------------------------------------------------
 
-module request_driver (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic [1:0] select,
-    input  logic       ready,
-    output logic       req,
-    output logic       we,
-    output logic [5:0] addr,
-    output logic [3:0] wdata,
-    output logic       finished
+// The bank's bench takes one lead-in cycle, so that its program fits in
+// 20 clock periods.
+module request_driver #(
+    parameter int         ADDRESS_BITS   = 6,
+    parameter logic [1:0] LEAD_IN_CYCLES = 2'd2
+) (
+    input  logic                    clk,
+    input  logic                    rst_n,
+    input  logic [1:0]              select,
+    input  logic                    ready,
+    output logic                    req,
+    output logic                    we,
+    output logic [ADDRESS_BITS-1:0] addr,
+    output logic [3:0]              wdata,
+    output logic                    finished
 );
 
   `include "programs.svh"
@@ -21,20 +26,21 @@ module request_driver (
   localparam logic [1:0] OP_READ  = 2'd2;
   localparam logic [1:0] OP_IDLE  = 2'd3;
 
-  localparam logic [1:0] LEAD_IN_CYCLES = 2'd2;
-
   logic [1:0]                      lead_in;
   logic [PROGRAM_ADDRESS_BITS-1:0] slot;
   logic [7:0]                      idle_left;
   logic                            ended;
   logic                            pending;
-  logic [19:0]                     word;
+  // The macro's programs leave the top two address bits of a word unused.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [21:0]                     word;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [1:0]                      kind;
   logic                            fetch;
 
   // Operation word
   assign word = PROGRAM_ROM[slot];
-  assign kind = word[19:18];
+  assign kind = word[21:20];
 
   // A new operation is fetched when the one on req has been taken
   assign fetch = lead_in == LEAD_IN_CYCLES && !ended && idle_left == 8'd0
@@ -49,7 +55,7 @@ module request_driver (
       pending   <= 1'b0;
       req       <= 1'b0;
       we        <= 1'b0;
-      addr      <= 6'd0;
+      addr      <= '0;
       wdata     <= 4'd0;
       finished  <= 1'b0;
     end else begin
@@ -77,7 +83,7 @@ module request_driver (
           OP_WRITE, OP_READ: begin
             req   <= 1'b1;
             we    <= kind == OP_WRITE;
-            addr  <= word[17:12];
+            addr  <= word[12 +: ADDRESS_BITS];
             wdata <= word[11:8];
           end
           OP_IDLE: begin
