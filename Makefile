@@ -12,6 +12,7 @@ include mk/flow.mk
 include mk/datasheet.mk
 include mk/model.mk
 include mk/march.mk
+include mk/bank.mk
 
 .PHONY: all setup build layout ic wired storage-wiring tables test signoff sim crossings clean
 

@@ -29,8 +29,10 @@ class Run:
     """
 
     def __init__(self, program: str, pulses: dict[int, int] | None = None,
-                 failing: set[int] | None = None, wrong_reads: set[int] | None = None):
-        self.operations = parse_program(program)
+                 failing: set[int] | None = None, wrong_reads: set[int] | None = None,
+                 address_bits: int = ADDRESS_BITS):
+        self.address_bits = address_bits
+        self.operations = parse_program(program, words_max=1 << address_bits)
         self.pulses = pulses or {}
         self.failing = failing or set()
         self.wrong_reads = wrong_reads or set()
@@ -46,7 +48,7 @@ class Run:
             self._set(f"{prefix}{bit}", level, (value >> bit) & 1)
 
     def _play(self) -> None:
-        memory = [0] * (1 << ADDRESS_BITS)
+        memory = [0] * (1 << self.address_bits)
         edge, write_number, read_number = 1, 0, 0
         for operation in self.operations:
             if operation.kind == "I":
@@ -54,7 +56,7 @@ class Run:
                 continue
             self._set("m_req", edge, 1)
             self._set("m_we", edge, int(operation.kind == "W"))
-            self._set_bus("m_addr", ADDRESS_BITS, edge, operation.address)
+            self._set_bus("m_addr", self.address_bits, edge, operation.address)
             if operation.kind == "R":
                 data = memory[operation.address]
                 if read_number in self.wrong_reads:
@@ -94,7 +96,7 @@ class Run:
         moves = np.array([self.edge_time(edge) + SETTLE for edge in range(self.edge_count + 1)])
         level = np.searchsorted(moves, time, side="left")
         nodes = (["m_req", "m_we", "m_ready", "m_rvalid", "m_wfail", "m_finished"]
-                 + [f"m_addr{bit}" for bit in range(ADDRESS_BITS)]
+                 + [f"m_addr{bit}" for bit in range(self.address_bits)]
                  + [f"m_wdata{bit}" for bit in range(DATA_BITS)]
                  + [f"m_rdata{bit}" for bit in range(DATA_BITS)]
                  + [f"m_wcycles{bit}" for bit in range(COUNT_BITS)])
