@@ -11,8 +11,9 @@
 /* verilator lint_off ZERODLY */
 
 module sram256_model #(
-    parameter string CORNER = "tt",
-    parameter int    SEED   = 1
+    parameter string CORNER     = "tt",
+    parameter int    SEED       = 1,
+    parameter int    BANK_INDEX = 0
 ) (
     input  logic       CLK,
     input  logic       RD,
@@ -202,6 +203,11 @@ module sram256_model #(
     seed = SEED;
     void'($value$plusargs("corner=%s", corner_name));
     void'($value$plusargs("seed=%d", seed));
+    // The macros of a bank share the run's seed, so each one XORs it with its
+    // index times an odd constant to draw cells of its own (DR-26). Index 0
+    // keeps the run's seed, and with it the single macro's cells.
+    seed = seed ^ int'(BANK_INDEX * 32'h9E37_79B1);
+    $display("sram256_model: corner %0s, bank index %0d, seed %0d", corner_name, BANK_INDEX, seed);
     load_corner(corner_name, found);
     if (!found) $fatal(1, "sram256_model: no corner '%s' in the table", corner_name);
     read_plusargs();
