@@ -1,9 +1,13 @@
 # ------------------------------------------------------------------------------
-# logic.mk  controller bench and reset test in Icarus
+# logic.mk  controller benches and reset test in Icarus
 # ------------------------------------------------------------------------------
 
-.PHONY: logic
+.PHONY: logic bank-logic
 
 # the same run as the logic bench of signoff, into build/logic
 logic:
 	$(PYTHON) benches/logic/run_logic.py
+
+# the same run as the bank_logic bench of the bank's signoff, into build/bank_logic
+bank-logic:
+	$(PYTHON) benches/logic/run_bank_logic.py
