@@ -6,12 +6,14 @@ MODEL_RUNS    ?= build/model
 MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 MODEL_JOBS    ?= 4
 
-.PHONY: model-lint model-bench model-table histograms
+.PHONY: model-lint model-bench model-table histograms bank-histograms
 
 # the model also compiles in Icarus, which the controller's bench uses
 model-lint:
 	verilator --lint-only -Wall -Imodel model/sram256_model.sv
+	verilator --lint-only -Wall -Imodel --top-module sram1k_model model/sram256_model.sv model/sram1k_model.sv
 	iverilog -g2012 -I model -o /dev/null model/sram256_model.sv benches/model/model_tb.sv
+	iverilog -g2012 -I model -o /dev/null model/sram256_model.sv model/sram1k_model.sv benches/model/bank_model_tb.sv
 
 test: model-lint
 
@@ -26,3 +28,7 @@ model-table:
 
 histograms:
 	$(PYTHON) model/make_histograms.py --output doc/write_cycles.csv
+
+# about 20 s on one core
+bank-histograms:
+	$(PYTHON) model/make_bank_histograms.py --output doc/bank_write_cycles.csv

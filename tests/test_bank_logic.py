@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_bank_logic.py  figures of the bank bench runner
+# test_bank_logic.py  figures of the bank bench runner and histograms
 # ------------------------------------------------------------------------------
 import importlib.util
 from pathlib import Path
@@ -17,6 +17,7 @@ def load(name, path):
 
 
 run_bank_logic = load("run_bank_logic", ROOT / "benches" / "logic" / "run_bank_logic.py")
+make_bank_histograms = load("make_bank_histograms", ROOT / "model" / "make_bank_histograms.py")
 
 OUTPUT = """sram256_model: corner tt, bank index 1, seed -1640531536
 FAIL at 452.0 ns: write to 9: wcycles 1, expected 2
@@ -111,3 +112,17 @@ def test_no_run_raises():
     with pytest.raises(run_bank_logic.BankLogicError):
         run_bank_logic.combine([])
 
+
+# ------------------------------------------------------------------------------
+# Histogram seeds
+# ------------------------------------------------------------------------------
+
+def test_macro_seeds():
+    printed = {"model_seed_0": 1.0, "model_seed_1": -1640531536.0, "model_seed_2": 1013904227.0,
+               "model_seed_3": -626627310.0}
+    assert make_bank_histograms.macro_seeds(printed) == [1, -1640531536, 1013904227, -626627310]
+
+
+def test_missing_macro_seed_raises():
+    with pytest.raises(make_bank_histograms.ModelError):
+        make_bank_histograms.macro_seeds({"model_seed_0": 1.0, "model_seed_1": 2.0, "model_seed_3": 4.0})
