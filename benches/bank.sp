@@ -14,7 +14,7 @@ bank: every macro of the 1-kbit bank written and read back, then alternating in 
 .include bank_controller.inc
 .include bank_ic.inc
 
-* supply and clock
+* supply of the controller and the clock
 VDD    vdd   0 {vdd}
 VCLK   clk_source 0 PULSE(0 {vdd} {period/2} 0.1n 0.1n {period/2-0.1n} {period})
 RCLK   clk_source clk 200
@@ -24,8 +24,20 @@ VRESET rst_n 0 PWL(0 0 {1.25*period} 0 {1.25*period+0.1n} {vdd})
 VPROG0 prog0 0 0
 VPROG1 prog1 0 0
 
-* underdrive rail with the starved first pulse of the write taken at 3.5 periods
-VWL    vwwl_low 0 PWL(0 {vwwl_low} {3.6*period} {vwwl_low} {3.6*period+1n} 0.2
+* one supply source a macro, so that each macro's power is read on its own
+VDD0   vdd0  0 {vdd}
+VDD1   vdd1  0 {vdd}
+VDD2   vdd2  0 {vdd}
+VDD3   vdd3  0 {vdd}
+
+* underdrive rails with the starved first pulse of the write taken at 3.5 periods
+VWL0   vwwl_low0 0 PWL(0 {vwwl_low} {3.6*period} {vwwl_low} {3.6*period+1n} 0.2
++ {4.4*period} 0.2 {4.4*period+1n} {vwwl_low})
+VWL1   vwwl_low1 0 PWL(0 {vwwl_low} {3.6*period} {vwwl_low} {3.6*period+1n} 0.2
++ {4.4*period} 0.2 {4.4*period+1n} {vwwl_low})
+VWL2   vwwl_low2 0 PWL(0 {vwwl_low} {3.6*period} {vwwl_low} {3.6*period+1n} 0.2
++ {4.4*period} 0.2 {4.4*period+1n} {vwwl_low})
+VWL3   vwwl_low3 0 PWL(0 {vwwl_low} {3.6*period} {vwwl_low} {3.6*period+1n} 0.2
 + {4.4*period} 0.2 {4.4*period+1n} {vwwl_low})
 
 * controller, outputs settle about 0.3 ns after CLK rise
@@ -67,7 +79,8 @@ XBANK  clk rd0 rd1 rd2 rd3 wr0 wr1 wr2 wr3 first row0 row1 row2 row3
 + wsel0 wsel1 wsel2 wsel3 din0 din1 din2 din3
 + dout0_0 dout0_1 dout0_2 dout0_3 dout1_0 dout1_1 dout1_2 dout1_3
 + dout2_0 dout2_1 dout2_2 dout2_3 dout3_0 dout3_1 dout3_2 dout3_3
-+ done0 done1 done2 done3 vdd vwwl_low 0 sram1k
++ done0 done1 done2 done3 vdd0 vdd1 vdd2 vdd3
++ vwwl_low0 vwwl_low1 vwwl_low2 vwwl_low3 0 sram1k
 
 * controller input pins and their wire
 XPD00  dout0_0 0 cparasitic c=5f
@@ -106,27 +119,26 @@ save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_addr6 m_ad
 + rd0 rd1 rd2 rd3 wr0 wr1 wr2 wr3
 + dout0_0 dout0_1 dout0_2 dout0_3 dout1_0 dout1_1 dout1_2 dout1_3
 + dout2_0 dout2_1 dout2_2 dout2_3 dout3_0 dout3_1 dout3_2 dout3_3
-+ done0 done1 done2 done3 xbank.xm0.wwl5 xbank.xm0.wen vwwl_low vdd
-+ i(v.xbank.vvdd0) i(v.xbank.vvdd1) i(v.xbank.vvdd2) i(v.xbank.vvdd3)
-+ i(v.xbank.vvwl0) i(v.xbank.vvwl1) i(v.xbank.vvwl2) i(v.xbank.vvwl3)
++ done0 done1 done2 done3 xbank.xm0.wwl5 xbank.xm0.wen vwwl_low0 vdd
++ i(vdd0) i(vdd1) i(vdd2) i(vdd3) i(vwl0) i(vwl1) i(vwl2) i(vwl3)
 run
 rusage time tranpoints
 
 * supply power of each macro while macro 3 alternates writes and reads
-meas tran vdd0_current avg i(v.xbank.vvdd0) from={13.5*period} to={19.5*period}
-meas tran vdd1_current avg i(v.xbank.vvdd1) from={13.5*period} to={19.5*period}
-meas tran vdd2_current avg i(v.xbank.vvdd2) from={13.5*period} to={19.5*period}
-meas tran vdd3_current avg i(v.xbank.vvdd3) from={13.5*period} to={19.5*period}
-meas tran vwl0_current avg i(v.xbank.vvwl0) from={13.5*period} to={19.5*period}
-meas tran vwl1_current avg i(v.xbank.vvwl1) from={13.5*period} to={19.5*period}
-meas tran vwl2_current avg i(v.xbank.vvwl2) from={13.5*period} to={19.5*period}
-meas tran vwl3_current avg i(v.xbank.vvwl3) from={13.5*period} to={19.5*period}
+meas tran vdd0_current avg i(vdd0) from={13.5*period} to={19.5*period}
+meas tran vdd1_current avg i(vdd1) from={13.5*period} to={19.5*period}
+meas tran vdd2_current avg i(vdd2) from={13.5*period} to={19.5*period}
+meas tran vdd3_current avg i(vdd3) from={13.5*period} to={19.5*period}
+meas tran vwl0_current avg i(vwl0) from={13.5*period} to={19.5*period}
+meas tran vwl1_current avg i(vwl1) from={13.5*period} to={19.5*period}
+meas tran vwl2_current avg i(vwl2) from={13.5*period} to={19.5*period}
+meas tran vwl3_current avg i(vwl3) from={13.5*period} to={19.5*period}
 let supply = vecmax(v(vdd))
-let rail = vecmax(v(vwwl_low))
-let macro0_uw = (vdd0_current * supply + vwl0_current * rail) * 1e6
-let macro1_uw = (vdd1_current * supply + vwl1_current * rail) * 1e6
-let macro2_uw = (vdd2_current * supply + vwl2_current * rail) * 1e6
-let macro3_uw = (vdd3_current * supply + vwl3_current * rail) * 1e6
+let rail = vecmax(v(vwwl_low0))
+let macro0_uw = -(vdd0_current * supply + vwl0_current * rail) * 1e6
+let macro1_uw = -(vdd1_current * supply + vwl1_current * rail) * 1e6
+let macro2_uw = -(vdd2_current * supply + vwl2_current * rail) * 1e6
+let macro3_uw = -(vdd3_current * supply + vwl3_current * rail) * 1e6
 let idle_uw = macro0_uw + macro1_uw + macro2_uw
 let bank_uw = idle_uw + macro3_uw
 print macro0_uw macro1_uw macro2_uw macro3_uw idle_uw bank_uw

@@ -733,3 +733,19 @@ analysis against 2,009 s: each point took about half as much CPU again, as
 the Newton solves of the longer steps took more iterations. The 1 ns step
 of entry 31 stopped. The pattern deck keeps the step of period/200.
 
+
+36. Bank runs that crawled behind 0 V supply taps
+-------------------------------------------------
+
+The first bank netlist read each macro's current through a 0 V source in
+series with its VDD and its VWWL_LOW, inside the bank. From the arrays'
+initial conditions, the bank bench at tt and the standby bench at ff_hot
+both ran into their time-outs (60 and 40 minutes). Run by hand on the
+standby deck at ff_hot, the first 60 ns did not finish in over a minute
+with the taps, and took 6 min 40 s even with initial conditions given on
+the tapped nodes, while the same deck without the taps ran 300 ns in 224
+points and 89 s. Why the series sources slow the solve so much was not
+traced. The bank now gives each macro's VDD and VWWL_LOW pins of their own,
+and the benches drive each from its own source to ground. The standby deck
+ran its first 60 ns in 200 points and 82 s that way, at the speed of the
+untapped deck.
