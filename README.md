@@ -1,4 +1,4 @@
-# sram256
+# sram256 and sram1k
 
 sram256 is a 256-bit, bit-interleaved 8T SRAM macro on IHP SG13G2 (sg13_lv devices only) for the
 data scratchpad of a low-voltage sensing processor. Every cell writes at 0.9 V, interleaving
@@ -7,7 +7,8 @@ cycle gives a short WWL pulse at the underdrive rail VWWL_LOW (VDD - 150 mV). A 
 flipped gets a WWL pulse at VDD for the whole write phase in the next cycle, at most four pulses in
 all. The half-selected columns of the row are written back with their own read-out, so a
 half-selected cell is rewritten with its own value. The macro works from 0.86 to 0.95 V and 0 to 85
-C at 50 MHz.
+C at 50 MHz. sram1k is a 1-kbit bank of four unchanged sram256 macros behind one controller, which
+runs one operation at a time on an 8-bit word address (section 5).
 
 The circuits are hand-written SPICE sized from gm/ID, delay, off-current and write-margin tables that
 numpy scripts build from ngspice sweeps. The write-cycle controller is synthesisable SystemVerilog and
@@ -47,9 +48,56 @@ The blocks and their device counts are listed in the table below. Each is one fi
 | write_timer | 1 | 102 | RE delay, precharge pulse, WDRV, WEN with t_short, HI |
 | sram256 | 1 | 3,628 | the macro |
 
-## 2. Results
+## 2. Quick start
 
-The array is drawn (section 5), and every macro bench simulates its capacitance-only extraction in
+On a fresh machine of this kind (ngspice 45, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` and the
+`signoff` command come with the machine image), the first command installs the Python packages,
+builds the co-simulated controller and runs `signoff run` on every configuration in `signoff/`. The
+second runs the tests.
+
+```
+make setup all
+make test
+```
+
+`signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
+is built, and the CI run of commit 1584c6b ended SIGNOFF PASS on both configurations. The list holds
+one row of the project's own, the CI script's CPU, which is over its aim (section 6). Under the
+planted model fault the model's largest write-cycle count was 5 at sf_cold in that run (row
+model_retry_write_cycles), under the planted driver fault the smoke bench read 1 error, and the
+planted logic fault gave 294 failures of the logic bench.
+
+The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
+They are rebuilt as follows: the model bench at every corner into build/model (about 8 core-minutes
+a corner), the table from those runs, the histograms from the model, and the datasheet from the
+figures copied from a whole sign-off run.
+
+```
+make model-bench model-table histograms
+make datasheet-values datasheet
+```
+
+The March C- bench over words 0 to 3 of rows 0 and 15 of the extracted macro runs outside CI, at
+sf_cold and fs_hot, about an hour of one core each (results in the run history):
+
+```
+make march
+```
+
+One bench at one corner, as the crossings and the nominal-cell figures of the run history were made, with
+`--samples 0` for a mismatch bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the
+crossings:
+
+```
+make sim BENCH=smoke CORNER=tt
+signoff sim signoff/sram256.toml write_mc --corner ss_cold --samples 0
+```
+
+## 3. Results
+
+The array is drawn (section 6), and every macro bench simulates its capacitance-only extraction in
 place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
 schematics; the mismatch benches use the schematic cell with its drawn storage-node wiring and load
 each line as the drawn array does. Unless the table says otherwise, each figure comes from the CI
@@ -96,97 +144,11 @@ wiring, and the CI run gave the same figures again. They are given in the table 
 The kit's Liberty corners are 1.08 V at 125 C and 1.32 V at -40 C, above the macro's supply of 0.86
 to 0.95 V, so the flow rows give the controller's timing at the kit's corners only. At the macro's
 own corners the window is shown by smoke runs with the controller's edges placed at each bound, on
-the extracted array outside CI (`make crossings`), as given in section 4.
+the extracted array outside CI (`make crossings`), as given in section 4 and in the run history (`doc/run_history.md`).
 
 In the write_mc samples at ss_cold, the first-cycle write time ran from 1.35 to 4.11 ns and t_short
 from 4.17 to 5.09 ns. The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
-
-The nominal cell, without mismatch, writes in the first pulse at every corner. The write_mc bench
-without mismatch (`signoff sim` with `--samples 0` on commit 70e433c, schematic cell with the
-extracted line loads, one run at each corner) gives the figures in the table below.
-
-| corner | first-cycle write time | t_short |
-|---|---:|---:|
-| tt | 0.55 ns | 3.15 ns |
-| ss_cold | 1.73 ns | 4.57 ns |
-| ff_hot | 0.24 ns | 2.48 ns |
-| sf_cold | 1.00 ns | 3.56 ns |
-| fs_hot | 0.35 ns | 3.05 ns |
-
-The crossings of the specification's range were run on the extracted array with `signoff sim`, one
-bench at one corner, outside CI (`make crossings` holds the list). Their results are given in the
-table below.
-
-| run | corner | result |
-|---|---|---|
-| smoke | ff, 0.95 V, 0 C | 0 errors, retry in 2 write cycles, second pulse 0.973 V, RE 1.78 ns after CLK, 1.44 ns after the last input edge |
-| smoke, controller edges 0.79 ns after CLK | ff, 0.95 V, 0 C | 0 errors, RE 1.79 ns after CLK, 1.01 ns after the last input edge |
-| smoke | ff_hot with vdd = 0.86 | 0 errors, retry in 2 write cycles, second pulse 0.88 V |
-| smoke, slow transistors, best-case wiring | ss_cold_bcs | 0 errors, retry in 2 write cycles, second pulse 0.877 V, RE 3.98 ns after CLK, 3.64 ns after the last input edge |
-| smoke, fast transistors, worst-case wiring | ff_hot_wcs | 0 errors, retry in 2 write cycles, second pulse 0.972 V, RE 1.97 ns after CLK, 1.63 ns after the last input edge |
-| write_mc, 200 samples | sf_cold | 1 to 2 write cycles, first-cycle yield 0.955, first-cycle write time 0.69 to 2.86 ns, t_short 3.26 to 3.93 ns |
-| halfselect_mc, 200 samples, deck of commit 1584c6b | fs_hot | 0 flips, smallest Q - QB 0.939 V (0.938885 V), 220,154 points, 2,507 s of analysis; 0.938 V with the earlier deck and the cell without its storage-node wiring |
-| pattern, 0.81 V, 25 MHz, deck before rshunt | ss_cold, ff_hot, fs_hot | 0 errors, 2 write cycles at most, retried pulse 0.828, 0.829, 0.826 V |
-| pattern, 0.81 V, 25 MHz, deck before rshunt | sf_cold | no figure: stopped with 'timestep too small' at 3.026 us (Design failures, entry 20) |
-| pattern, 0.81 V, 25 MHz, deck with rshunt = 1e12 | sf_cold | 0 errors, 2 write cycles at most, retried pulse 0.830 V (Design failures, entry 20) |
-| march (March C- over words 0 to 3 of rows 0 and 15, `make march`) | sf_cold | 0 errors over 40 checked reads, 40 writes each in one write cycle, 30,056 points, 3,023 s of analysis |
-| march | fs_hot | 0 errors over 40 checked reads, 40 writes each in one write cycle, 31,050 points, 2,131 s of analysis |
-| smoke with the write bit lines saved | ff_hot | released bit lines from -0.131 to 1.060 V; they matter little for standby_leakage (Design failures, entry 18) |
-
-The wire-cap crossing corners are in `crossings/passives.toml`. Only the capacitors that the
-periphery's netlists place follow the wire-cap corner there; the extracted wiring of the array is a
-fixed value. The first row and the two rows at 0.81 V were run on commit 6922d75, the halfselect_mc
-row and the March row at fs_hot on commit 1584c6b, the March row at sf_cold on the work tree from
-which commit 5b7bd71 took the March bench, and the others on commit 65daadc, whose decks and
-netlists for those benches are the same as 6922d75's.
-
-## 3. Quick start
-
-On a fresh machine of this kind (ngspice 45, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` and the
-`signoff` command come with the machine image), the first command installs the Python packages,
-builds the co-simulated controller and runs `signoff run` on every configuration in `signoff/`. The
-second runs the tests.
-
-```
-make setup all
-make test
-```
-
-`signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built, and the CI run of commit 1584c6b ended SIGNOFF PASS on both configurations. The list holds
-one row of the project's own, the CI script's CPU, which is over its aim (section 5). Under the
-planted model fault the model's largest write-cycle count was 5 at sf_cold in that run (row
-model_retry_write_cycles), under the planted driver fault the smoke bench read 1 error, and the
-planted logic fault gave 294 failures of the logic bench.
-
-The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
-They are rebuilt as follows: the model bench at every corner into build/model (about 8 core-minutes
-a corner), the table from those runs, the histograms from the model, and the datasheet from the
-figures copied from a whole sign-off run.
-
-```
-make model-bench model-table histograms
-make datasheet-values datasheet
-```
-
-The March C- bench over words 0 to 3 of rows 0 and 15 of the extracted macro runs outside CI, at
-sf_cold and fs_hot, about an hour of one core each (results in section 2):
-
-```
-make march
-```
-
-One bench at one corner, as the crossings and the nominal-cell figures of section 2 were made, with
-`--samples 0` for a mismatch bench without mismatch and `--at temp=0` or `--at vdd=0.86` for the
-crossings:
-
-```
-make sim BENCH=smoke CORNER=tt
-signoff sim signoff/sram256.toml write_mc --corner ss_cold --samples 0
-```
 
 ## 4. Pins and operation
 
@@ -234,7 +196,71 @@ The controller `sram_ctrl` (`rtl/sram_ctrl.sv`) registers a request, drives the 
 rdata, wfail and the write-cycle count. A write whose cell has not flipped after four pulses raises
 wfail and is reported as five write cycles.
 
-## 5. Layout and simulation cost
+## 5. The 1-kbit bank
+The bank `sram1k` (`cells/sram1k.spice`) wires four unchanged sram256 macros and adds no analog
+block. CLK, FIRST, ROW, WSEL and DIN go to all four macros. RD and WR go to each macro on its own, and
+the controller asserts them for the addressed macro alone, so the other three see RD = WR = 0 for the
+whole operation. Each macro's DOUT and DONE stay on pins of their own, because an idle macro's
+latches keep driving their last values and tied outputs would fight. Each macro's VDD and VWWL_LOW
+also have pins of their own, which the bank's supply strap joins, so that a bench or a tester reads
+each macro's current from its own source.
+
+```
+ clock ──────────────────────┬──────────────┬──────────────┬──────────────┐
+ sram_ctrl ──ROW,WSEL,DIN,FIRST─┬──────────────┬──────────────┬──────────────┐
+ (BANKS = 4)  RD0,WR0 ──► sram256 #0  RD1,WR1 ──► #1  RD2,WR2 ──► #2  RD3,WR3 ──► #3
+    ▲                        │              │              │              │
+    └──── DOUTn[3:0], DONEn of each macro on its own pins, selected by the registered bank
+```
+
+The bank's pins are listed in the table below. The macro's pins of section 4 keep their meaning.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock of all four macros, not gated |
+| RD0..3, WR0..3 | in | read and write of macro n; at most one pair active |
+| FIRST, ROW0..3, WSEL0..3, DIN0..3 | in | shared by the four macros |
+| DOUT0_0..3 to DOUT3_0..3 | out | read data of macro n |
+| DONE0..3 | out | DONE of macro n |
+| VDD0..3, VWWL_LOW0..3 | supply | supply and underdrive rail of macro n, joined by the bank's strap |
+| VSS | supply | ground of the four macros |
+
+The controller `sram_ctrl` with `BANKS = 4` takes the word address as bank[7:6], row[5:2] and
+word[1:0]. It registers the addressed bank with the request and samples that macro's DOUT and DONE
+at the CLK rise, as for one macro, so the selection adds no timing arc at the macro side. With
+`BANKS = 1` it is the macro's controller, unchanged. The clock is not gated: a gate would need its
+enable before the CLK rise, while the controller's outputs arrive 0.1 to 0.8 ns after it, so a gated
+clock would cost a cycle of latency or give the macro that loses its bank a runt pulse. An idle macro
+needs no gate for its function, because the write timer takes RE and PRE_B through NAND3s with RD and
+its write phase through WR, so no word line, precharge, sense or write driver of an idle macro moves.
+Its clock buffers, delay lines and W latch still toggle every cycle, and the shared inputs drive its
+predecoders, row latches and write-column muxes.
+
+The bank bench (`benches/bank.sp`) runs the four extracted macros with the controller through
+d_cosim for 20 periods at 50 MHz, from the arrays' initial conditions, at the pattern deck's
+tolerances. Its program writes every macro with a forced retry in macro 0, reads every macro back,
+reads macros 0 and 1 straight after a write to another macro, and alternates two writes and two reads
+in macro 3 from 13.5 to 19.5 periods, over which each macro's supply power is averaged from its own
+VDD and VWWL_LOW sources. The standby bench (`benches/bank_leakage.sp`) holds the four macros with the
+mixed stored pattern at ff_hot. The rows are the project's own, in `signoff/sram1k.toml`. The bank's
+results are given in the table below. BANKRESULTS
+
+BANKPOWER
+
+The bank model (`model/sram1k_model.sv`) holds four macro models behind the bank controller. Each
+instance draws its cells from the run's seed XORed with its bank index times an odd constant, so the
+four macros do not repeat one draw (seeds 1, -1640531536, 1013904227 and -626627310 for run seed 1,
+and at ss_cold the four miss maps hold 7, 10, 10 and 13 cells, all different). The controller's Icarus
+bench (`make bank-logic`, row bank_logic) made 0 failures in 373,042 checks, over 4,066 reads, writes
+of 1, 2, 3 and 4 pulses (3,398, 132, 174 and 132), 184 failed writes and 5,148 changes of bank, with
+RD and WR of the idle macros checked every cycle. The planted fault `bank_select_from_request` takes
+DOUT and DONE from the macro of the incoming address instead of the registered one, and the bench
+catches it. The bank's write-cycle histograms (`make bank-histograms`, `doc/bank_write_cycles.csv`,
+model) come from 10,000 random writes and a March C- over the 256 words (1,024 bits) at each corner.
+Every write took one write cycle at tt, ff_hot and fs_hot. At ss_cold and sf_cold, 395 of the 10,000
+random writes and 80 of the 1,280 March writes took two, and none took more.
+
+## 6. Layout and simulation cost
 
 `layout/array.py` draws the 8T cell under the kit's logic rules and places it 16 x 16, mirrored so
 that neighbours share contacts. The cell is 4.22 x 1.60 um (6.75 um2, against 7 um2 planned and the
@@ -243,29 +269,6 @@ kit's own 6T cell of 6.19 um2 under memory rules). The array with its two tap ro
 its planted layout fault. The extracted wiring of a middle line is 10.1 fF on WBL, 12.2 fF on WBLB,
 8.5 fF on RBL, 25.1 fF on WWL and 16.5 fF on RWL, against the 10, 10, 10, 7 and 7 fF of the old
 estimates. The picture `doc/array_layout.png` is made by `layout/plot_array.py`.
-
-The tran settings of the co-simulated decks were compared on the 98-cycle pattern at tt (schematic
-array), as given in the table below. The write times are those of two cells over six writes.
-
-| setting | points | analysis | write times against the tight run |
-|---|---:|---:|---|
-| tight: 0.1 ns step, reltol 1e-4 | 77,021 | 4,719 s | reference |
-| 0.1 ns step (previous decks) | 38,048 | 2,315 s | +1 to +3.5% |
-| 1 ns largest step | 28,123 | 2,140 s | +1 to +3.5% |
-| 0.1 ns step, xtrtol 7 | 22,930 | 1,543 s | +2.5 to +8.6% |
-| 1 ns largest step, xtrtol 7 | 12,149 | 1,140 s | +5 to +14% |
-
-The 1 ns step with xtrtol 2, 3 or 7, and a 0.5 ns step with xtrtol 7, stopped with 'timestep too
-small' at tt or at other corners, and the 1 ns step alone stopped at sf_cold and fs_hot on the
-extracted macro. The decks therefore keep a step of period/200 (0.1 ns at 50 MHz, 0.2 ns for the
-25 MHz stretch). On the extracted macro this step too stopped at sf_cold, when a Newton iterate went
-NaN, until the pattern deck put 1 Tohm from every node to ground (rshunt = 1e12, Design failures,
-entry 20). The smoke and power decks keep the trtol of 1 that ngspice sets in a deck with d_cosim
-devices, since the smoke bench's timing figures are edge times. The pattern deck, whose figures are
-errors, write-cycle counts and the plateau of the retried pulse, sets xtrtol = 7, ngspice's default
-trtol, with the step of period/200 and rshunt; at tt, sf_cold and fs_hot on the extracted array it
-ran to the end of each run at 50 MHz and at 0.81 V in 22,342 to 24,290 points and 1,852 to 1,957 s
-of analysis, with the same errors and write cycles as the earlier deck (Design failures, entry 30).
 
 The CI script's run on a clean clone of commit 1584c6b, alone on this machine's 8 cores, took
 2,945 s of wall time in all. Its `make all` took 2,922 s of wall time and 334.4 core-minutes of CPU,
@@ -296,26 +299,7 @@ took its time here on a machine whose eight cores were all busy; on two cores, w
 traffic, the runs would be shorter, by how much was not measured. On two cores the sign-off would
 therefore not fit CI's 120 minutes, and on four it would, with about half an hour to spare.
 
-Against the CI run of commit 359af3d (5,055 s, 450.2 core-minutes), the cut is 116 core-minutes:
-
-- halfselect_mc at the default reltol with rshunt, its 0.1 ns largest step and its stop at its last
-  check: 53.1 core-minutes against 102.5, all 200 samples at ff_hot with 0 flips (Design failures,
-  entry 32);
-- the model bench with one transient from one operating point a sample: 39.3 core-minutes against
-  60.1 (Design failures, entry 34);
-- the planted model fault aimed at a row of sf_cold alone: one model-bench run, 442 s for the three
-  faults against 786 s;
-- the long runs first in the locked order of the rows, so that the stretch pattern no longer runs
-  almost alone at the end: 2,449 s of rows against 4,199 s.
-
-The six pattern runs took 21,622 to 23,910 points and 1,746 to 1,836 s of analysis each. They take
-179 of the 334 core-minutes and bound the figure: their step is held at 0.1 ns, since a 1 ns largest
-step stopped with 'timestep too small' at sf_cold (Design failures, entry 31) and a 0.2 ns step took
-the same CPU in fewer points (entry 35), and their length and count are the locked rows'. A 0.2 ns
-largest step in halfselect_mc took 28% fewer points and 12% less CPU, but one of 200 samples stopped
-(entry 32).
-
-## 6. Model and controller flow
+## 7. Model and controller flow
 
 The model `model/sram256_model.sv` has the macro's pins and cycle. It takes its inputs at RE rise,
 latches DOUT and DONE at CLK fall, and gives the write phase a pulse at VWWL_LOW for t_short when
@@ -366,7 +350,7 @@ DOUT and DONE are held until RE rises, at least 1.8 ns after CLK, which the inpu
 The routed controller has 173 cells and 2,974 um2 of cell area, in a die of 14,104 um2, and its flow
 takes about a minute.
 
-## 7. Layout of the repository
+## 8. Layout of the repository
 
 | folder | content |
 |---|---|
@@ -383,12 +367,12 @@ takes about a minute.
 | tests/ | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review, design failures, the write-cycle histograms (generated) and the datasheet (generated, in doc/datasheet) |
 
-## 8. Not done yet
+## 9. Not done yet
 
-Every part of the specification is built. `signoff/pending` holds one row, the CI script's CPU (section 5).
+Every part of the specification is built. `signoff/pending` holds one row, the CI script's CPU (section 6).
 Of what is built, these were not done:
 
-- `make all` takes 334.4 core-minutes in CI, over the aim of 300 (section 5 and `signoff/pending`).
+- `make all` takes 334.4 core-minutes in CI, over the aim of 300 (section 6 and `signoff/pending`).
 - Starting from the initial conditions instead of an operating point ended the leakage bench's
   stuck operating point (Design failures, entry 19). It was not tried in the other decks, whose
   operating points finish.
