@@ -12,8 +12,10 @@ MODEL_JOBS    ?= 4
 model-lint:
 	verilator --lint-only -Wall -Imodel model/sram256_model.sv
 	verilator --lint-only -Wall -Imodel --top-module sram1k_model model/sram256_model.sv model/sram1k_model.sv
+	verilator --lint-only -Wall -Imodel --top-module sram256_pins model/sram256_pins.sv model/sram256_model.sv
 	iverilog -g2012 -I model -o /dev/null model/sram256_model.sv benches/model/model_tb.sv
 	iverilog -g2012 -I model -o /dev/null model/sram256_model.sv model/sram1k_model.sv benches/model/bank_model_tb.sv
+	iverilog -g2012 -I model -s sram256_pins -o /dev/null model/sram256_pins.sv model/sram256_model.sv
 
 test: model-lint
 

@@ -75,6 +75,12 @@ module sram256_model #(
 
   `include "sram256_corners.svh"
 
+  // input window, ns after CLK rise
+  real window_earliest_ns;
+  real window_latest_ns;
+
+  `include "sram256_window.svh"
+
   // ----------------------------------------------------------------------------
   // Cells
   // ----------------------------------------------------------------------------
@@ -210,6 +216,8 @@ module sram256_model #(
     $display("sram256_model: corner %0s, bank index %0d, seed %0d", corner_name, BANK_INDEX, seed);
     load_corner(corner_name, found);
     if (!found) $fatal(1, "sram256_model: no corner '%s' in the table", corner_name);
+    load_window(corner_name, found);
+    if (!found) $fatal(1, "sram256_model: no input window for corner '%s'", corner_name);
     read_plusargs();
     draw_cells();
   end
@@ -419,6 +427,156 @@ module sram256_model #(
               pulse_result({row_taken, 4'(column)}, column_data(column), first_form, width_ns);
       end
     end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Misuse warnings
+  // ----------------------------------------------------------------------------
+  // A warning prints one line and counts in its kind and in the total. The
+  // checks only watch, so the model's behaviour is the same with or without
+  // them.
+
+  // half the 1 ps step, for the rounding of $realtime
+  localparam real WINDOW_TOLERANCE_NS = 0.0005;
+
+  int window_warnings;
+  int write_without_read_warnings;
+  int supply_warnings;
+  int select_warnings;
+  int warnings;
+
+  string path;
+
+  initial path = $sformatf("%m");
+
+  task automatic warn(input string what);
+    warnings++;
+    $display("sram256_model warning: %.3f ns %s: %s", $realtime, path, what);
+  endtask
+
+  // Input window
+
+  bit  clock_started;
+  real window_rise_ns;
+
+  always @(posedge CLK) begin
+    clock_started = 1'b1;
+    window_rise_ns = $realtime;
+  end
+
+  // Edges before the first CLK rise belong to no cycle and are not checked.
+  task automatic check_window(input string name);
+    real after_ns;
+    if (!clock_started) return;
+    after_ns = $realtime - window_rise_ns;
+    if (after_ns < window_earliest_ns - WINDOW_TOLERANCE_NS
+        || after_ns > window_latest_ns + WINDOW_TOLERANCE_NS) begin
+      window_warnings++;
+      warn($sformatf("%s changed %.3f ns after the CLK rise at %.3f ns, outside the input window of %.3f to %.3f ns at %s",
+                     name, after_ns, window_rise_ns, window_earliest_ns, window_latest_ns, corner_name));
+    end
+  endtask
+
+  always @(ROW)   check_window("ROW");
+  always @(WSEL)  check_window("WSEL");
+  always @(DIN)   check_window("DIN");
+  always @(RD)    check_window("RD");
+  always @(WR)    check_window("WR");
+  always @(FIRST) check_window("FIRST");
+
+  // Inputs at RE rise
+
+  always @(posedge CLK) begin : cycle_check
+    real rise_ns;
+    rise_ns = $realtime;
+    #(re_delay_ns);
+    if (WR === 1'b1 && RD !== 1'b1) begin
+      write_without_read_warnings++;
+      warn($sformatf("WR high with RD %b in the cycle of the CLK rise at %.3f ns, so the half-selected cells are written with a stale read-out",
+                     RD, rise_ns));
+    end
+    if ((RD === 1'b1 || WR === 1'b1) && !one_hot(WSEL)) begin
+      select_warnings++;
+      warn($sformatf("WSEL %b is not one-hot with RD %b and WR %b in the cycle of the CLK rise at %.3f ns",
+                     WSEL, RD, WR, rise_ns));
+    end
+  end
+
+  // Supplies
+  // A real input cannot be X or Z. Left unconnected it reads 0.0 in Icarus
+  // and Verilator, so an open VDD or VWWL_LOW is reported as 0 V and an open
+  // VSS passes. A supply is judged once its time step has settled, and a
+  // warning is given only when its state changes, so a bench that sets VDD
+  // and then VWWL_LOW in one step gets no false warning.
+
+  localparam int GOOD    = 0;
+  localparam int ZERO    = 1;
+  localparam int UNKNOWN = 2;
+  localparam int OUTSIDE = 3;
+
+  bit supply_start;
+  bit supply_settled;
+  int vdd_state;
+  int vwwl_low_state;
+  int vss_state;
+
+  function automatic int rail_state(input real value, input real low, input real high);
+    if (value != value) return UNKNOWN;
+    if (value >= low && value <= high) return GOOD;
+    if (value == 0.0) return ZERO;
+    return OUTSIDE;
+  endfunction
+
+  function automatic string rail_text(input string name, input real value, input int state,
+                                      input string range);
+    case (state)
+      ZERO:    return $sformatf("%s is 0 V (unconnected or off), expected %s", name, range);
+      UNKNOWN: return $sformatf("%s is not a number, expected %s", name, range);
+      OUTSIDE: return $sformatf("%s is %.4f V, expected %s", name, value, range);
+      default: return "";
+    endcase
+  endfunction
+
+  task automatic check_supplies();
+    int    vdd_now;
+    int    vwwl_low_now;
+    int    vss_now;
+    string what;
+
+    vdd_now      = rail_state(VDD, VDD_MIN, VDD_MAX);
+    vwwl_low_now = rail_state(VWWL_LOW, VDD - UNDERDRIVE - RAIL_TOLERANCE, VDD - UNDERDRIVE + RAIL_TOLERANCE);
+    vss_now      = rail_state(VSS, -RAIL_TOLERANCE, RAIL_TOLERANCE);
+
+    // VWWL_LOW is not judged against a VDD that is not a number
+    if (vdd_now == UNKNOWN && vwwl_low_now == OUTSIDE) vwwl_low_now = GOOD;
+
+    if (vdd_now == vdd_state && vwwl_low_now == vwwl_low_state && vss_now == vss_state) return;
+    vdd_state      = vdd_now;
+    vwwl_low_state = vwwl_low_now;
+    vss_state      = vss_now;
+    if (vdd_now == GOOD && vwwl_low_now == GOOD && vss_now == GOOD) return;
+
+    what = "";
+    if (vdd_now != GOOD)
+      what = {what, rail_text("VDD", VDD, vdd_now, $sformatf("%.2f to %.2f V", VDD_MIN, VDD_MAX)), "; "};
+    if (vwwl_low_now != GOOD)
+      what = {what, rail_text("VWWL_LOW", VWWL_LOW, vwwl_low_now,
+                              $sformatf("VDD - %.2f V within %.2f V", UNDERDRIVE, RAIL_TOLERANCE)), "; "};
+    if (vss_now != GOOD)
+      what = {what, rail_text("VSS", VSS, vss_now, $sformatf("0 V within %.2f V", RAIL_TOLERANCE)), "; "};
+    supply_warnings++;
+    warn({what, "DOUT and DONE are unknown"});
+  endtask
+
+  initial #0 supply_start = 1'b1;
+
+  // The toggle takes effect in the nonblocking region, after every blocking
+  // change of the supplies in this time step.
+  always begin
+    @(VDD or VWWL_LOW or VSS or supply_start);
+    supply_settled <= !supply_settled;
+    @(supply_settled);
+    check_supplies();
   end
 
 endmodule

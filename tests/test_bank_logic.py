@@ -40,6 +40,7 @@ bank_changes = 2574
 idle_checks = 7842
 checks = 186521
 failures = 4
+model_warnings = 2
 bank_tb.sv:572: $finish called at 156892000 (1ps)
 """
 
@@ -60,6 +61,7 @@ def test_figures():
     assert parsed["miss_cells_3"] == 13.0
     assert parsed["checks"] == 186521.0
     assert parsed["failures"] == 4.0
+    assert parsed["model_warnings"] == 2.0
     assert "edge_delay_ns" not in parsed
 
 
@@ -88,6 +90,7 @@ def test_counts_add_and_cell_figures_are_kept():
     totals = run_bank_logic.combine([figures(failures=0.0), figures(failures=3.0)])
     assert totals["checks"] == 2 * 186521.0
     assert totals["failures"] == 3.0
+    assert totals["model_warnings"] == 4.0
     assert totals["seed_2"] == 1013904227.0
     assert totals["miss_cells_0"] == 7.0
 

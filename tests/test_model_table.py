@@ -79,8 +79,10 @@ def test_table_refuses_nothing_or_a_corner_twice():
 
 def test_table_compiles_with_the_model(tmp_path):
     (tmp_path / "sram256_corners.svh").write_text(table_text(fits(), "command"))
-    result = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-o", str(tmp_path / "model.vvp"),
-                             str(ROOT / "model" / "sram256_model.sv")], capture_output=True, text=True)
+    # the new table is found first, the model's other includes after it
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-I", str(ROOT / "model"),
+                             "-o", str(tmp_path / "model.vvp"), str(ROOT / "model" / "sram256_model.sv")],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
 

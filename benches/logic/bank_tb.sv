@@ -153,6 +153,14 @@ module bank_tb;
     endcase
   endfunction
 
+  // misuse warnings of the eight macros
+  function automatic int model_warnings();
+    return bank_model.bank[0].corner.macro.warnings + bank_model.bank[1].corner.macro.warnings
+         + bank_model.bank[2].corner.macro.warnings + bank_model.bank[3].corner.macro.warnings
+         + slow_bank.bank[0].corner.macro.warnings + slow_bank.bank[1].corner.macro.warnings
+         + slow_bank.bank[2].corner.macro.warnings + slow_bank.bank[3].corner.macro.warnings;
+  endfunction
+
   // ----------------------------------------------------------------------------
   // Scoreboard state
   // ----------------------------------------------------------------------------
@@ -569,6 +577,7 @@ module bank_tb;
     $display("idle_checks = %0d", idle_checks);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    $display("model_warnings = %0d", model_warnings());
     $finish;
   end
 

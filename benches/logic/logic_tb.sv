@@ -375,6 +375,7 @@ module logic_tb;
     $display("writes_failed = %0d", writes[FAILED]);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
+    $display("model_warnings = %0d", macro.warnings);
     $finish;
   end
 

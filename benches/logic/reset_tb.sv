@@ -103,6 +103,7 @@ module reset_tb;
     $display("reset_outputs = %0d", OUTPUT_BITS);
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);
+    $display("model_warnings = %0d", macro.warnings);
     $finish;
   end
 

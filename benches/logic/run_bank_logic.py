@@ -22,7 +22,7 @@ SOURCES = [BENCH, MODEL / "sram256_model.sv", MODEL / "sram1k_model.sv", ROOT / 
 EDGE_DELAYS_NS = ["0.1", "0.8"]
 
 COUNTS = ["reads", "writes_1", "writes_2", "writes_3", "writes_4", "writes_failed",
-          "bank_changes", "idle_checks", "checks", "failures"]
+          "bank_changes", "idle_checks", "checks", "failures", "model_warnings"]
 # the same in every run, since the seed is fixed
 CELL_FIGURES = [f"seed_{bank}" for bank in range(4)] + [f"miss_cells_{bank}" for bank in range(4)]
 
@@ -100,7 +100,8 @@ def main():
     runs = []
     for delay in EDGE_DELAYS_NS:
         figures = simulate(work, image, delay)
-        print(f"edge {delay} ns: failures {figures['failures']:.0f} in {figures['checks']:.0f} checks")
+        print(f"edge {delay} ns: failures {figures['failures']:.0f} in {figures['checks']:.0f} checks, "
+              f"model warnings {figures['model_warnings']:.0f}")
         runs.append(figures)
     totals = combine(runs)
 

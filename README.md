@@ -356,6 +356,36 @@ memory. Together the runs made 1,742 writes of one pulse, 66 of two, 90 of three
 that failed, and the bench fails if any of these counts is zero. The reset test checks every output
 for unknown bits while reset is held and after it is released, with the registers starting unknown.
 
+The model prints a line beginning `sram256_model warning:` whenever it is driven outside its use, and
+counts it in a counter of its kind and in the total `warnings`, which a testbench reads through the
+instance. The checks only watch, so the model behaves exactly as without them. The kinds are listed in
+the table below.
+
+| counter | raised when |
+|---|---|
+| window_warnings | ROW, WSEL, DIN, RD, WR or FIRST changes outside the input window after a CLK rise (0.1 to 0.8 ns at tt, ff_hot and fs_hot, 0.1 to 2.4 ns at ss_cold and sf_cold, `model/sram256_window.svh`) |
+| write_without_read_warnings | WR is high at RE rise and RD is not, so the half-selected cells would be written with a stale read-out |
+| select_warnings | WSEL is not one-hot at RE rise while RD or WR is high |
+| supply_warnings | VDD, VWWL_LOW or VSS leaves its range of section 4 or is not a number, once for each change of state |
+
+Edges before the first CLK rise are not checked. A real port cannot be X or Z, and an unconnected one
+reads 0 V in Icarus and Verilator. An open VDD or VWWL_LOW is therefore reported as 0 V, while an
+open VSS cannot be told from a good one. The wrapper `model/sram256_pins.sv` gives the model the
+scalar pins of the sram256 subcircuit (ROW0..3, WSEL0..3, DIN0..3, DOUT0..3, DONE) in its order, and
+is linted with the model (`make model-lint`).
+
+The warning testbench (`benches/logic/warning_tb.sv`, run with the controller's) drives the model at
+tt, the wrapper at tt and ss_cold and the four macros of the bank model from shared inputs. Each of
+its 13 cases checks that every instance's counters rose by exactly what the case provokes and no
+more. One case makes only legal reads and writes, in which the wrapper's read data and cells are
+compared with the model's, and must give no warning. In `make logic` (model) the cases made 1,167
+checks with 0 failures, and the controller bench and reset test gave no warning. The bank's bench
+(`make bank-logic`) gave none either. The rows logic_model_warnings, logic_warning_cases and
+bank_logic_model_warnings hold these counts at 0. With the controller's edges moved to 1.0 ns after
+CLK, the controller bench still passed its 29,867 checks, because the model takes its inputs at RE
+rise, but the model gave 8,261 warnings (one run of the compiled bench by hand, outside CI). The
+warning testbench adds about 2 s on one core to the logic bench, which now takes 3.5 s.
+
 The flow (`flow/run_flow.py`) takes the controller through the kit's stock OpenROAD flow at a 20 ns
 clock with a 5% derate, at the kit's slow and fast Liberty corners, and judges the routed result one
 corner at a time. The macro-side outputs must arrive 0.1 to 0.8 ns after the external CLK rise at the
@@ -375,9 +405,9 @@ takes about a minute.
 | layout/ | the array's gdstk script and its picture's generator |
 | crossings/ | configuration of the wire-cap against transistor crossings |
 | rtl/ | the controller sram_ctrl |
-| model/ | the real-number model, its corner table (generated) and their generators |
+| model/ | the real-number model, its scalar-pin wrapper, its corner table (generated) and their generators |
 | flow/ | the controller's OpenROAD flow script, settings and constraints |
-| benches/ | ngspice decks of the sign-off benches; co-simulation top, programs and make fragment in benches/cosim and mk/; the model bench in benches/model; the controller's Icarus testbench and reset test in benches/logic |
+| benches/ | ngspice decks of the sign-off benches; co-simulation top, programs and make fragment in benches/cosim and mk/; the model bench in benches/model; the controller's Icarus testbench, reset test and the model's warning testbench in benches/logic |
 | sram_measure/ | measurement code that the benches' post scripts run, and the datasheet's generator |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases, planted faults in tests/faults |
