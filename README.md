@@ -358,7 +358,7 @@ for unknown bits while reset is held and after it is released, with the register
 
 The model prints a line beginning `sram256_model warning:` whenever it is driven outside its use, and
 counts it in a counter of its kind and in the total `warnings`, which a testbench reads through the
-instance. The checks only watch, so the model behaves exactly as without them. The kinds are listed in
+instance. The checks only watch, and the model behaves as it did without them. The kinds are listed in
 the table below.
 
 | counter | raised when |
@@ -383,7 +383,7 @@ checks with 0 failures, and the controller bench and reset test gave no warning.
 (`make bank-logic`) gave none either. The rows logic_model_warnings, logic_warning_cases and
 bank_logic_model_warnings hold these counts at 0. With the controller's edges moved to 1.0 ns after
 CLK, the controller bench still passed its 29,867 checks, because the model takes its inputs at RE
-rise, but the model gave 8,261 warnings (one run of the compiled bench by hand, outside CI). The
+rise, but the model gave 8,261 warnings (`logic_tb` with `+edge_delay_ns=1.0`, one run outside CI). The
 warning testbench adds about 2 s on one core to the logic bench, which now takes 3.5 s.
 
 The flow (`flow/run_flow.py`) takes the controller through the kit's stock OpenROAD flow at a 20 ns
