@@ -124,15 +124,16 @@ save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_addr6 m_ad
 run
 rusage time tranpoints
 
-* supply power of each macro while macro 3 alternates writes and reads
-meas tran vdd0_current avg i(vdd0) from={13.5*period} to={19.5*period}
-meas tran vdd1_current avg i(vdd1) from={13.5*period} to={19.5*period}
-meas tran vdd2_current avg i(vdd2) from={13.5*period} to={19.5*period}
-meas tran vdd3_current avg i(vdd3) from={13.5*period} to={19.5*period}
-meas tran vwl0_current avg i(vwl0) from={13.5*period} to={19.5*period}
-meas tran vwl1_current avg i(vwl1) from={13.5*period} to={19.5*period}
-meas tran vwl2_current avg i(vwl2) from={13.5*period} to={19.5*period}
-meas tran vwl3_current avg i(vwl3) from={13.5*period} to={19.5*period}
+* supply power of each macro while macro 3 alternates writes and reads, from
+* 13.5 to 19.5 periods written out, since .control takes no parameters
+meas tran vdd0_current avg i(vdd0) from=270n to=390n
+meas tran vdd1_current avg i(vdd1) from=270n to=390n
+meas tran vdd2_current avg i(vdd2) from=270n to=390n
+meas tran vdd3_current avg i(vdd3) from=270n to=390n
+meas tran vwl0_current avg i(vwl0) from=270n to=390n
+meas tran vwl1_current avg i(vwl1) from=270n to=390n
+meas tran vwl2_current avg i(vwl2) from=270n to=390n
+meas tran vwl3_current avg i(vwl3) from=270n to=390n
 let supply = vecmax(v(vdd))
 let rail = vecmax(v(vwwl_low0))
 let macro0_uw = -(vdd0_current * supply + vwl0_current * rail) * 1e6

@@ -23,9 +23,11 @@ datasheet-values:
 # named. An earlier run of the bench at no other corner is replaced.
 # ROWS=a,b takes only those rows, for a new row whose bench's other rows come
 # from a run already named.
-# BENCH_COMMAND names the command when it was not the plain signoff sim.
+# BENCH_COMMAND names the command when it was not the plain signoff sim, and
+# CONFIG=sram1k takes a bench of another configuration than sram256.
 datasheet-bench-values:
 	@test -n "$(BENCH)" || { echo "datasheet-bench-values: give BENCH=name" >&2; exit 1; }
 	$(PYTHON) -m sram_measure.datasheet_values --inputs $(DATASHEET) --bench $(BENCH) \
 	    $(if $(FROM),--from $(FROM)) $(if $(ROWS),--rows $(ROWS)) \
-	    $(if $(BENCH_COMMAND),--command "$(BENCH_COMMAND)")
+	    $(if $(BENCH_COMMAND),--command "$(BENCH_COMMAND)") \
+	    $(if $(CONFIG),--config $(CONFIG))
