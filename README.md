@@ -243,9 +243,48 @@ reads macros 0 and 1 straight after a write to another macro, and alternates two
 in macro 3 from 13.5 to 19.5 periods, over which each macro's supply power is averaged from its own
 VDD and VWWL_LOW sources. The standby bench (`benches/bank_leakage.sp`) holds the four macros with the
 mixed stored pattern at ff_hot. The rows are the project's own, in `signoff/sram1k.toml`. The bank's
-results are given in the table below. BANKRESULTS
+results are given in the table below. The figures come from `signoff sim` of the bank at tt and from
+`make bank-corners bank-ff-cold` at the other corners and at ff, 0.95 V and 0 C, one run a corner on
+the extracted arrays.
 
-BANKPOWER
+| corner | errors (reads) | most write cycles | forced retry, pulse | mid-level samples | select conflicts | bank power | CLK to DOUT, DONE | earliest output change |
+|---|---:|---:|---|---:|---:|---:|---|---:|
+| tt | 0 (5) | 2 | 2 cycles, 0.900 V | 0 of 340 | 0 | 76.7 uW | 4.84, 5.03 ns | 2.99 ns |
+| ss_cold | 0 (5) | 2 | 2 cycles, 0.860 V | 0 of 340 | 0 | 68.4 uW | 7.86, 8.18 ns | 4.58 ns |
+| ff_hot | 0 (5) | 2 | 2 cycles, 0.950 V | 0 of 340 | 0 | 95.5 uW | 3.29, 3.41 ns | 2.16 ns |
+| sf_cold | 0 (5) | 2 | 2 cycles, 0.860 V | 0 of 340 | 0 | 69.4 uW | 5.80, 6.09 ns | 3.49 ns |
+| fs_hot | 0 (5) | 2 | 2 cycles, 0.950 V | 0 of 340 | 0 | 88.2 uW | 4.23, 4.36 ns | 2.74 ns |
+| ff, 0.95 V, 0 C | 0 (5) | 2 | 2 cycles, 0.950 V | 0 of 340 | 0 | 89.4 uW | 3.16, 3.28 ns | 1.97 ns |
+
+The limits are 0 errors, 1 to 4 write cycles, the forced retry in 2 write cycles, no output
+between 20 and 80% of VDD 1 ns before a CLK rise, and at most 100 uW at tt. The CLK-to-output figures
+are the latest change of any macro's DOUT or DONE after a CLK rise, up to the CLK fall that closes
+the latches, and the earliest change is how long the outputs keep the last cycle's values. In these
+runs ngspice could not evaluate the power window of the deck's measure lines,
+which were written with the period parameter that the control section does not take, so those runs
+gave no power and their rows stand unjudged there. Their power figures were measured again from each
+run's saved waveforms with the deck's corrected lines (`load bank.raw`, then the same `meas` lines),
+and the other figures come from the bank's post script run again on each run folder. These runs were
+made on the work tree of commit ae2b57e. Each took 1,798 to 1,836 s of analysis and 4,400 to 4,896
+points, with eight runs sharing the eight cores.
+
+Each macro's power over the alternating stretch is given in the table below, from the same runs.
+Macro 3 is the active one, and macros 0 to 2 are idle.
+
+| corner | macro 0 | macro 1 | macro 2 | macro 3 (active) | idle share | bank |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 8.31 uW | 8.32 uW | 8.49 uW | 51.6 uW | 25.1 uW | 76.7 uW |
+| ss_cold | 7.03 uW | 7.03 uW | 7.17 uW | 47.2 uW | 21.2 uW | 68.4 uW |
+| ff_hot | 11.27 uW | 11.28 uW | 11.81 uW | 61.1 uW | 34.4 uW | 95.5 uW |
+| sf_cold | 7.30 uW | 7.31 uW | 7.45 uW | 47.4 uW | 22.1 uW | 69.4 uW |
+| fs_hot | 9.96 uW | 9.97 uW | 10.19 uW | 58.1 uW | 30.1 uW | 88.2 uW |
+| ff, 0.95 V, 0 C | 9.95 uW | 9.96 uW | 10.32 uW | 59.1 uW | 30.2 uW | 89.4 uW |
+
+An idle macro draws 7.0 to 11.8 uW, because its clock buffers, delay lines and W latch toggle every
+cycle and the shared inputs drive its predecoders, row latches and write-column muxes. The bank's
+standby current at ff_hot is 3.634 uA against a limit of 4.2 uA (row bank_standby_leakage, `signoff
+sim` of bank_leakage on the same work tree, 142 s of analysis): 0.997 uA in macro 0, which read row 3
+before standby, and 0.879 uA in each of the other three.
 
 The bank model (`model/sram1k_model.sv`) holds four macro models behind the bank controller. Each
 instance draws its cells from the run's seed XORed with its bank index times an odd constant, so the
