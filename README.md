@@ -442,6 +442,13 @@ Every part of the specification is built. `signoff/pending` holds one row, the C
 Of what is built, these were not done:
 
 - `make all` takes 334.4 core-minutes in CI, over the aim of 300 (section 6 and `signoff/pending`).
+- The bank is not drawn beyond its four arrays: no bank layout, supply strap or wiring between the
+  macros was drawn or extracted, and the bank benches take the macros' pins straight from ideal
+  sources.
+- The bank bench judges its rows at tt in CI. Its runs at the other four corners and at ff, 0.95 V,
+  0 C are outside CI, and their power was measured again from their saved waveforms (section 5).
+- The bank's program runs five writes and five reads in 20 periods. A March test over the bank was
+  run on the bank model only.
 - Starting from the initial conditions instead of an operating point ended the leakage bench's
   stuck operating point (Design failures, entry 19). It was not tried in the other decks, whose
   operating points finish.
