@@ -63,11 +63,23 @@ test: lint-rtl ctrl-test
 # Sign-off
 # ------------------------------------------------------------------------------
 
+# The configurations run side by side, because the bank's one long run would
+# otherwise wait for the macro's; each log is printed whole once all are done.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: build
+	@mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	      echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat $(SIGNOFF_LOGS)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # one bench at the typical corner while designing, e.g. make sim BENCH=smoke
 sim: build
