@@ -22,7 +22,7 @@ VWL    vwwl_low 0 PWL(0 {vwwl_low} {6.6*period} {vwwl_low} {6.6*period+1n} 0.2
 .tran 0.1n {17*period}
 
 .control
-save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_wdata0 m_wdata1 m_wdata2 m_wdata3 m_ready m_rvalid m_rdata0 m_rdata1 m_rdata2 m_rdata3 m_wfail m_wcycles0 m_wcycles1 m_wcycles2 m_finished xdut.wwl5 xdut.wen xdut.wwl10 vwwl_low xdut.re row0 row1 row2 row3 wsel0 wsel1 wsel2 wsel3 din0 din1 din2 din3 rd wr first
+save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_wdata0 m_wdata1 m_wdata2 m_wdata3 m_ready m_rvalid m_rdata0 m_rdata1 m_rdata2 m_rdata3 m_wfail m_wcycles0 m_wcycles1 m_wcycles2 m_finished xdut.wwl5 xdut.wen xdut.wwl10 vwwl_low xdut.re row0 row1 row2 row3 wsel0 wsel1 wsel2 wsel3 din0 din1 din2 din3 rd wr first dout0 dout1 dout2 dout3 done
 run
 rusage time tranpoints
 set filetype=binary

@@ -92,6 +92,51 @@ def input_margin(time, clock, read_enable, pins: Mapping[str, np.ndarray], vdd: 
 
 
 # ------------------------------------------------------------------------------
+# Output edges after CLK rise
+# ------------------------------------------------------------------------------
+
+@dataclass
+class OutputTiming:
+    settled: float
+    settled_pin: str
+    hold: float
+    hold_pin: str
+
+
+def output_timing(time, clock, outputs: Mapping[str, np.ndarray], vdd: float) -> OutputTiming:
+    """Latest and earliest output edge after a CLK rise, up to the CLK fall that closes the latches.
+
+    The latest edge over every cycle is the clock-to-output delay, and the
+    earliest is how long the outputs keep the last cycle's values.
+    """
+    if not outputs:
+        raise BlockError("no output was given")
+    for name, signal in {"clock": clock, **outputs}.items():
+        if not np.all(np.isfinite(np.asarray(signal, dtype=float))):
+            raise BlockError(f"{name} is not finite at every sample")
+    rises = crossings(time, clock, vdd / 2, "rising")
+    falls = crossings(time, clock, vdd / 2, "falling")
+    if rises.size == 0:
+        raise BlockError("the clock never rises")
+
+    first, last = {}, {}
+    for name, signal in outputs.items():
+        edges = crossings(time, signal, vdd / 2)
+        for number, start in enumerate(rises):
+            later = falls[falls > start]
+            end = later[0] if later.size else np.inf
+            inside = edges[(edges > start) & (edges < end)]
+            if inside.size:
+                first[f"{name} cycle{number}"] = float(inside[0] - start)
+                last[f"{name} cycle{number}"] = float(inside[-1] - start)
+    if not first:
+        raise BlockError("no output moves between a CLK rise and the next CLK fall")
+    settled_pin, settled = largest(last)
+    hold_pin, hold = smallest(first)
+    return OutputTiming(settled, settled_pin.split()[0], hold, hold_pin.split()[0])
+
+
+# ------------------------------------------------------------------------------
 # Write cycles of one cell
 # ------------------------------------------------------------------------------
 

@@ -7,6 +7,7 @@ import argparse
 import os
 import sys
 from pathlib import Path
+from typing import Sequence
 
 import numpy as np
 
@@ -14,7 +15,8 @@ from .rawfile import RawFileError, read_raw
 from .transactions import (BANK_ADDRESS_BITS, ProgramError, TransactionError, check_transactions,
                            count_operations, measure_retry, read_program, sample_monitors)
 from .waves import WaveError, crossings, delay, levels_at, values_at
-from .blocks import BlockError, halfselect, input_margin, pulse_width, read_access, supply, write_cycles
+from .blocks import (BlockError, halfselect, input_margin, output_timing, pulse_width, read_access, supply,
+                     write_cycles)
 from .worst import WorstCaseError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +29,8 @@ PERIOD = 20e-9
 FIRST_EDGE = 10e-9
 INPUT_PINS = (*(f"row{bit}" for bit in range(4)), *(f"wsel{bit}" for bit in range(4)),
               *(f"din{bit}" for bit in range(4)), "rd", "wr", "first")
+DATA_PINS = tuple(f"dout{bit}" for bit in range(4))
+TIMING_HELP = "also the input margin before RE rise, CLK to DOUT and CLK to DONE"
 
 
 def load(bench: str, program: str | None):
@@ -47,7 +51,7 @@ def main(argv: list[str] | None = None) -> int:
     for bench in BENCHES:
         command = commands.add_parser(bench, help=f"transactions of {bench}.raw against {bench}.txt")
         command.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
-        command.add_argument("--timing", action="store_true", help="also the input margin before RE rise")
+        command.add_argument("--timing", action="store_true", help=TIMING_HELP)
     for bench in BLOCK_BENCHES:
         commands.add_parser(bench, help=f"figures of {bench}.raw")
     retry = commands.add_parser("retry", help="transactions plus the pulses of one retried write")
@@ -56,7 +60,7 @@ def main(argv: list[str] | None = None) -> int:
     retry.add_argument("--wwl", nargs="+", required=True, help="WWL nodes, for example v(xdut.xwwl5.wwl)")
     retry.add_argument("--wen", default="v(xdut.wen)", help="WEN node that times the plateau window")
     retry.add_argument("--program", help="program file in place of benches/cosim/programs/NAME.txt")
-    retry.add_argument("--timing", action="store_true", help="also the input margin before RE rise")
+    retry.add_argument("--timing", action="store_true", help=TIMING_HELP)
     commands.add_parser("bank", help="transactions, retried write and output levels of bank.raw")
     arguments = parser.parse_args(argv)
 
@@ -77,7 +81,8 @@ def main(argv: list[str] | None = None) -> int:
             figures |= {"retry_write_cycles": retried.write_cycles, "retry_wwl_plateau_v": retried.wwl_plateau_v}
         if arguments.timing:
             figures |= timing_figures(raw)
-    except (RawFileError, ProgramError, TransactionError, WaveError, BlockError, KeyError) as error:
+    except (RawFileError, ProgramError, TransactionError, WaveError, BlockError, WorstCaseError,
+            KeyError) as error:
         print(f"sram_measure.post {bench}: {error}", file=sys.stderr)
         return 1
 
@@ -167,12 +172,26 @@ def accounting(log: Path) -> dict[str, float]:
 
 
 def timing_figures(raw) -> dict[str, float]:
-    """Margin of the last macro input edge before RE rise, and the RE delay that holds DOUT and DONE."""
+    """Input margin before RE rise, the RE delay, and CLK to DOUT and to DONE."""
     vdd = supply(raw)
     pins = {name: raw[f"v({name})"] for name in INPUT_PINS}
     found = input_margin(raw.time, raw["v(clk)"], raw["v(xdut.re)"], pins, vdd)
     return {"re_margin_ns": found.margin * 1e9, "re_delay_ns": found.re_delay * 1e9,
-            "input_arrival_ns": found.arrival * 1e9}
+            "input_arrival_ns": found.arrival * 1e9} | output_figures(raw, DATA_PINS, ["done"])
+
+
+def output_figures(raw, data: Sequence[str], done: Sequence[str]) -> dict[str, float]:
+    """CLK to DOUT, CLK to DONE and the earliest change of either after CLK rise, in ns.
+
+    data and done are node names of the run (dout0, or dout2_1 and done2 in
+    the bank). Each output is taken from CLK rise to the next CLK fall.
+    """
+    vdd = supply(raw)
+    clock = raw["v(clk)"]
+    data_timing = output_timing(raw.time, clock, {name: raw[f"v({name})"] for name in data}, vdd)
+    done_timing = output_timing(raw.time, clock, {name: raw[f"v({name})"] for name in done}, vdd)
+    return {"clk_to_dout_ns": data_timing.settled * 1e9, "clk_to_done_ns": done_timing.settled * 1e9,
+            "output_hold_ns": min(data_timing.hold, done_timing.hold) * 1e9}
 
 
 def block_figures(bench: str, raw) -> dict[str, float]:

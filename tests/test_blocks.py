@@ -1,10 +1,13 @@
 # ------------------------------------------------------------------------------
 # test_blocks.py  read access, write cycles and half-select figures
 # ------------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
-from sram_measure.blocks import BlockError, halfselect, input_margin, pulse_width, read_access, write_cycles
+from sram_measure.blocks import (BlockError, halfselect, input_margin, output_timing, pulse_width, read_access,
+                                 write_cycles)
 from sram_measure.post import accounting
 
 VDD = 0.9
@@ -148,3 +151,51 @@ def test_input_margin_skips_a_cycle_without_re():
     found = input_margin(TIME, clock, enable, pins, VDD)
     assert found.arrival == pytest.approx(0.5e-9, abs=1e-12)
     assert found.margin == pytest.approx(1.5e-9, abs=1e-12)
+
+
+def test_output_timing_takes_the_latest_and_earliest_edge_in_both_orders():
+    clock = clocked([10e-9, 30e-9], 0, 10e-9)
+    slow = ramp(13.4e-9) - ramp(32.9e-9)
+    fast = ramp(12.2e-9) - ramp(32.6e-9)
+    for outputs in ({"dout0": slow, "dout1": fast}, {"dout1": fast, "dout0": slow}):
+        found = output_timing(TIME, clock, outputs, VDD)
+        assert found.settled == pytest.approx(3.4e-9, abs=1e-12)
+        assert found.settled_pin == "dout0"
+        assert found.hold == pytest.approx(2.2e-9, abs=1e-12)
+        assert found.hold_pin == "dout1"
+
+
+def test_output_timing_ignores_edges_after_clk_fall():
+    clock = clocked([10e-9], 0, 10e-9)
+    found = output_timing(TIME, clock, {"done": ramp(12e-9) - ramp(21e-9)}, VDD)
+    assert found.settled == pytest.approx(2.0e-9, abs=1e-12)
+    assert found.hold == pytest.approx(2.0e-9, abs=1e-12)
+
+
+def test_output_timing_takes_the_last_edge_of_a_glitch():
+    clock = clocked([10e-9], 0, 10e-9)
+    glitch = ramp(12e-9) - ramp(12.5e-9) + ramp(14e-9)
+    found = output_timing(TIME, clock, {"dout2": glitch}, VDD)
+    assert found.settled == pytest.approx(4.0e-9, abs=1e-12)
+    assert found.hold == pytest.approx(2.0e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("position", [0, 50000, 100000])
+def test_output_timing_with_nan_fails_wherever_it_stands(position):
+    clock = clocked([10e-9], 0, 10e-9)
+    output = ramp(12e-9)
+    output[position] = math.nan
+    with pytest.raises(BlockError):
+        output_timing(TIME, clock, {"dout0": output}, VDD)
+
+
+def test_output_timing_without_outputs_fails():
+    clock = clocked([10e-9], 0, 10e-9)
+    with pytest.raises(BlockError):
+        output_timing(TIME, clock, {}, VDD)
+
+
+def test_output_timing_without_an_output_edge_fails():
+    clock = clocked([10e-9], 0, 10e-9)
+    with pytest.raises(BlockError):
+        output_timing(TIME, clock, {"done": np.zeros_like(TIME), "dout0": ramp(25e-9)}, VDD)

@@ -6,9 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sram_measure import post
+from sram_measure.rawfile import read_raw
 from synthetic import Run, write_binary_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -126,8 +128,14 @@ def test_module_entry_point(tmp_path):
     assert "expected 0xa" in completed.stderr
 
 
+def toggling(time, delay):
+    """A node that changes every cycle, delay after each CLK rise from the first on."""
+    return 0.9 * ((((time - 10.05e-9 - delay) // 20e-9) % 2) == 0) * (time > 10e-9 + delay)
+
+
 def timing_signals(time):
-    """Clock, RE 2 ns after each CLK rise, and every input pin settling 0.3 ns after it.
+    """Clock, RE 2 ns after each CLK rise, every input pin settling 0.3 ns after it,
+    DONE moving 2.2 ns after it and DOUT 2.6 to 3.4 ns after it.
 
     Every edge falls half-way between the 0.1 ns samples, where a step crosses.
     """
@@ -135,9 +143,11 @@ def timing_signals(time):
     clock = ((time - 10.05e-9) % 20e-9) < 10e-9
     signals["clk"] = 0.9 * clock
     signals["xdut.re"] = 0.9 * (((time - 12.05e-9) % 20e-9) < 5e-9) * (time > 12e-9)
-    toggling = 0.9 * ((((time - 10.35e-9) // 20e-9) % 2) == 0) * (time > 10e-9)
     for name in post.INPUT_PINS:
-        signals[name] = toggling
+        signals[name] = toggling(time, 0.3e-9)
+    signals["done"] = toggling(time, 2.2e-9)
+    for bit, delay in enumerate([2.6e-9, 3.4e-9, 2.9e-9, 3.0e-9]):
+        signals[f"dout{bit}"] = toggling(time, delay)
     return signals
 
 
@@ -151,6 +161,32 @@ def test_retry_timing_figures(run_folder, capsys):
     assert printed["re_margin_ns"] == pytest.approx(1.7, abs=0.01)
     assert printed["re_delay_ns"] == pytest.approx(2.0, abs=0.01)
     assert printed["input_arrival_ns"] == pytest.approx(0.3, abs=0.01)
+    assert printed["clk_to_dout_ns"] == pytest.approx(3.4, abs=0.01)
+    assert printed["clk_to_done_ns"] == pytest.approx(2.2, abs=0.01)
+    assert printed["output_hold_ns"] == pytest.approx(2.2, abs=0.01)
+
+
+def test_timing_without_done_fails(run_folder, capsys):
+    time, signals = retried_raw()
+    signals |= timing_signals(time)
+    del signals["done"]
+    write_binary_raw(run_folder / "smoke.raw", time, signals)
+    code = post.main(retry_command("--timing"))
+    assert code == 1
+    assert "done" in capsys.readouterr().err
+
+
+def test_output_figures_of_the_bank_nodes(tmp_path):
+    time = np.arange(0, 100e-9, 0.1e-9)
+    signals = {"clk": timing_signals(time)["clk"], "dout0_0": np.zeros_like(time),
+               "dout2_1": toggling(time, 3.1e-9), "dout3_3": toggling(time, 2.7e-9),
+               "done0": np.zeros_like(time), "done2": toggling(time, 2.4e-9)}
+    write_binary_raw(tmp_path / "bank.raw", time, signals)
+    raw = read_raw(tmp_path / "bank.raw")
+    found = post.output_figures(raw, ["dout0_0", "dout2_1", "dout3_3"], ["done0", "done2"])
+    assert found["clk_to_dout_ns"] == pytest.approx(3.1, abs=0.01)
+    assert found["clk_to_done_ns"] == pytest.approx(2.4, abs=0.01)
+    assert found["output_hold_ns"] == pytest.approx(2.4, abs=0.01)
 
 
 def test_timing_without_re_fails(run_folder, capsys):
