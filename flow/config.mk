@@ -6,7 +6,7 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
 
 export DESIGN_NAME     = sram_ctrl
-export DESIGN_NICKNAME = sram_ctrl
+export DESIGN_NICKNAME ?= sram_ctrl
 export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES       = $(RTL_DIR)/sram_ctrl.sv
@@ -15,6 +15,10 @@ export SDC_FILE            = $(FLOW_DIR)/constraint.sdc
 
 # SDC_FILE is unset once the tree is built, so post_cts.tcl finds it here
 export CTRL_SDC_FILE       = $(FLOW_DIR)/constraint.sdc
+
+# input pair and output hold at the macro's CLK pin, read by the SDC
+export MACRO_WINDOW        = $(FLOW_DIR)/macro_window.toml
+export MACRO_BANKS         ?= 1
 
 # ------------------------------------------------------------------------------
 # Corners

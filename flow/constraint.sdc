@@ -24,55 +24,98 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # ------------------------------------------------------------------------------
-# Macro-side output window
+# Macro window
 # ------------------------------------------------------------------------------
-# Every macro input must settle between 0.1 and 0.8 ns after the external CLK
-# rise, clock tree included. A later ROW lets RE open the old row and write
-# its read-out into the half-selected cells. The window is judged one corner
-# at a time with window_corner set to fast or slow. A flow that loads both
-# corners in one session leaves it unset and gets the fast bound at both.
-#
-# The slow-corner upper bound follows the macro's RE delay at ss_cold. The
-# lesser of the two measured RE delays is taken:
-#
-#   RE rise after CLK, ss_cold, read bench                     4.05 ns
-#   RE rise after CLK, ss_cold with best-case wiring, smoke    3.98 ns
-#   row decoder, address to row select, ss_cold               -0.99 ns
-#   margin of RE over the settled row select                  -0.50 ns
-#   bound, 2.49 ns rounded down                                2.40 ns
-#
-# The decoder's delay is the worst of 14 row-select edges over 7 address
-# changes (0.988 ns rising, address 0 to 15), from the schematic decoder
-# behind the benches' 1 kohm source with each select loading its word-line
-# driver. It was run once with signoff sim at ss_cold (flow/row_decoder_delay.sp,
-# make decoder-delay).
+# The input pair at the macro's CLK pin and the output hold are kept in one
+# file, flow/macro_window.toml, which the datasheet reads too. The flow passes
+# its path in MACRO_WINDOW, because the stock flow reads a copy of this file
+# from its results folder.
 
-set window_min_ns      0.1
-set window_max_fast_ns 0.8
-set window_max_slow_ns 2.4
-
-if {[info exists ::window_corner] && $::window_corner eq "slow"} {
-  set window_max_ns $window_max_slow_ns
-} else {
-  set window_max_ns $window_max_fast_ns
+proc read_macro_window {path} {
+  set window  [dict create]
+  set section ""
+  set stream  [open $path]
+  set lines   [split [read $stream] "\n"]
+  close $stream
+  foreach line $lines {
+    if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*(#.*)?$} $line -> key value]} {
+      dict set window $section$key $value
+      continue
+    }
+    regsub {#.*$} $line "" line
+    set line [string trim $line]
+    if {$line eq ""} {
+      continue
+    }
+    if {[regexp {^\[([\w.]+)\]$} $line -> name]} {
+      set section "$name."
+    } elseif {[regexp {^(\w+)\s*=\s*([-+]?[0-9.]+([eE][-+]?[0-9]+)?)$} $line -> key value]} {
+      dict set window $section$key $value
+    } else {
+      error "macro window $path: unparsed line '$line'"
+    }
+  }
+  return $window
 }
 
-set macro_outputs [get_ports {row[*] wsel[*] din[*] rd wr first}]
+proc macro_window_value {window key} {
+  if {![dict exists $window $key]} {
+    error "macro window: no $key"
+  }
+  return [dict get $window $key]
+}
 
-set_output_delay -clock clk -max [expr {$clk_period - $window_max_ns}] $macro_outputs
-set_output_delay -clock clk -min [expr {-$window_min_ns}]              $macro_outputs
-set_load 0.010 $macro_outputs
+if {![info exists ::env(MACRO_WINDOW)]} {
+  error "MACRO_WINDOW is not set, so the macro's window is unknown"
+}
+set macro_window [read_macro_window $::env(MACRO_WINDOW)]
+
+# ------------------------------------------------------------------------------
+# Macro-side outputs
+# ------------------------------------------------------------------------------
+# Every macro input must settle inside the pair of its corner, clock tree
+# included. The window is judged one kit corner at a time with window_corner
+# set to slow or fast, each taking the pair of the macro corner that the
+# window file gives it. A flow that loads both kit corners in one session
+# leaves window_corner unset and gets the fast one's pair at both.
+
+if {[info exists ::window_corner] && $::window_corner eq "slow"} {
+  set kit_corner slow
+} else {
+  set kit_corner fast
+}
+set macro_corner [macro_window_value $macro_window flow.$kit_corner.window]
+set setup_ns     [macro_window_value $macro_window corner.$macro_corner.setup_ns]
+set hold_ns      [macro_window_value $macro_window corner.$macro_corner.hold_ns]
+
+# A bank drives ROW, WSEL, DIN and FIRST to every macro, and RD and WR of each
+# macro to that macro alone.
+if {[info exists ::env(MACRO_BANKS)]} {
+  set banks $::env(MACRO_BANKS)
+} else {
+  set banks 1
+}
+set input_pf [expr {[macro_window_value $macro_window input.load_ff] / 1000.0}]
+
+set shared_outputs [get_ports {row[*] wsel[*] din[*] first}]
+set select_outputs [get_ports -regexp {(rd|wr)(\[[0-9]+\])?}]
+set macro_outputs  [concat $shared_outputs $select_outputs]
+
+set_output_delay -clock clk -max [expr {$clk_period + $setup_ns}] $macro_outputs
+set_output_delay -clock clk -min [expr {-$hold_ns}]               $macro_outputs
+set_load [expr {$banks * $input_pf}] $shared_outputs
+set_load $input_pf                   $select_outputs
 
 # ------------------------------------------------------------------------------
 # Macro-side inputs
 # ------------------------------------------------------------------------------
-# DOUT and DONE settle before CLK fall and are held until RE rises, at least
-# 1.8 ns after CLK rise.
+# DOUT and DONE are valid from CLK fall and keep the last cycle's values for
+# the output hold after CLK rise.
 
-set macro_inputs [get_ports {dout[*] done}]
+set macro_inputs [concat [get_ports {dout[*]}] [get_ports -regexp {done(\[[0-9]+\])?}]]
 
-set_input_delay -clock clk -max [expr {$clk_period / 2.0}] $macro_inputs
-set_input_delay -clock clk -min 1.8                        $macro_inputs
+set_input_delay -clock clk -max [macro_window_value $macro_window output.valid_ns] $macro_inputs
+set_input_delay -clock clk -min [macro_window_value $macro_window output.hold_ns]  $macro_inputs
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $macro_inputs
 
 # ------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ puts [format "hold_slack_ns = %.4f" $hold_slack]
 # Macro-side output arrivals after the external CLK rise
 # ------------------------------------------------------------------------------
 
-set macro_outputs [get_ports {row[*] wsel[*] din[*] rd wr first}]
+set macro_outputs [concat [get_ports {row[*] wsel[*] din[*] first}] [get_ports -regexp {(rd|wr)(\[[0-9]+\])?}]]
 
 foreach {delay label} {min arrival_min_ns max arrival_max_ns} {
   set path_ends [find_timing_paths -to $macro_outputs -path_delay $delay \

@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,14 +20,14 @@ sys.path.insert(0, str(ROOT))
 from sram_measure.figures import read_figures  # noqa: E402
 
 FLOW = ROOT / "flow"
-DESIGN = "sram_ctrl"
+WINDOW = FLOW / "macro_window.toml"
 PLATFORM = "ihp-sg13g2"
 
-LIBERTY = {
-    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+# design nickname and settings of one macro and of the 1-kbit bank
+DESIGNS = {
+    1: ("sram_ctrl", FLOW / "config.mk"),
+    4: ("sram_ctrl_bank", FLOW / "bank_config.mk"),
 }
-MACRO_OUTPUTS = 15
 
 
 class FlowError(Exception):
@@ -57,22 +58,39 @@ def metric(metrics, key):
 # Steps
 # ------------------------------------------------------------------------------
 
-def run_orfs(flow_home, work, log):
+def macro_outputs(banks):
+    """ROW, WSEL, DIN and FIRST, shared by the macros, and RD and WR of each."""
+    return 13 + 2 * banks
+
+
+def kit_liberty(path=WINDOW):
+    """Liberty file of each kit corner, from the macro window."""
+    try:
+        corners = tomllib.loads(Path(path).read_text())["flow"]
+        return {name: corner["liberty"] for name, corner in corners.items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise FlowError(f"{path} gives no Liberty file of each kit corner: {error}") from None
+
+
+def run_orfs(flow_home, work, log, config, banks):
     command = ["make", "-f", str(Path(flow_home) / "Makefile"),
-               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}"]
+               f"DESIGN_CONFIG={config}", f"WORK_HOME={work}"]
+    environment = dict(os.environ, MACRO_BANKS=str(banks))
     with open(log, "w") as stream:
-        result = subprocess.run(command, cwd=work, stdout=stream, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=work, env=environment, stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise FlowError(f"the flow stopped with code {result.returncode}, see {log}")
 
 
-def corner_timing(flow_home, results, work, corner):
+def corner_timing(flow_home, results, work, corner, liberty, banks):
     environment = dict(os.environ,
                        FLOW_RESULTS=str(results),
                        FLOW_CORNER=corner,
-                       FLOW_LIBERTY=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / LIBERTY[corner]),
+                       FLOW_LIBERTY=str(Path(flow_home) / "platforms" / PLATFORM / "lib" / liberty),
                        FLOW_SDC=str(FLOW / "constraint.sdc"),
-                       FLOW_REPORT=str(work / f"timing_{corner}.rpt"))
+                       FLOW_REPORT=str(work / f"timing_{corner}.rpt"),
+                       MACRO_WINDOW=str(WINDOW),
+                       MACRO_BANKS=str(banks))
     result = subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit", str(FLOW / "corner_timing.tcl")],
                             cwd=work, env=environment, capture_output=True, text=True)
     (work / f"timing_{corner}.log").write_text(result.stdout + result.stderr)
@@ -83,8 +101,8 @@ def corner_timing(flow_home, results, work, corner):
                                             "arrival_min_ns_paths", "arrival_max_ns_paths",
                                             "outputs"])
     for name in ("outputs", "arrival_min_ns_paths", "arrival_max_ns_paths"):
-        if figures[name] != MACRO_OUTPUTS:
-            raise FlowError(f"{corner}: {name} is {figures[name]:.0f}, not {MACRO_OUTPUTS}")
+        if figures[name] != macro_outputs(banks):
+            raise FlowError(f"{corner}: {name} is {figures[name]:.0f}, not {macro_outputs(banks)}")
     return figures
 
 
@@ -103,8 +121,12 @@ def route_violations(logs, reports):
 
 def main():
     parser = argparse.ArgumentParser(description="sram_ctrl through the stock ihp-sg13g2 flow")
-    parser.add_argument("--work", default=str(ROOT / "build" / "flow"))
+    parser.add_argument("--banks", type=int, choices=sorted(DESIGNS), default=1,
+                        help="macros that the controller drives: 1, or 4 for the 1-kbit bank")
+    parser.add_argument("--work", help="run folder, build/flow or build/flow_bank by default")
     args = parser.parse_args()
+    design, config = DESIGNS[args.banks]
+    liberty = kit_liberty()
 
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
@@ -114,21 +136,22 @@ def main():
             raise FlowError(f"{tool} is not installed")
 
     # Clean run folder
-    work = Path(args.work).resolve()
+    work = Path(args.work or ROOT / "build" / ("flow" if args.banks == 1 else "flow_bank")).resolve()
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    results = work / "results" / PLATFORM / DESIGN / "base"
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    results = work / "results" / PLATFORM / design / "base"
+    logs = work / "logs" / PLATFORM / design / "base"
+    reports = work / "reports" / PLATFORM / design / "base"
 
     # Flow
     start = time.monotonic()
-    run_orfs(flow_home, work, work / "flow.log")
+    run_orfs(flow_home, work, work / "flow.log", config, args.banks)
     flow_seconds = time.monotonic() - start
 
     # Timing, one Liberty corner at a time
-    timing = {corner: corner_timing(flow_home, results, work, corner) for corner in LIBERTY}
+    timing = {corner: corner_timing(flow_home, results, work, corner, file, args.banks)
+              for corner, file in liberty.items()}
 
     # Routing and size
     violations = route_violations(logs, reports)
@@ -139,10 +162,10 @@ def main():
     die = metric(final, "finish__design__die__area")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    print("note: slack and arrivals are at the kit's Liberty corners, slow 1.08 V 125 C"
-          " and fast 1.32 V -40 C, above the macro's supply of 0.86 to 0.95 V")
+    print(f"note: {design}, slack and arrivals at the kit's Liberty corners {', '.join(liberty.values())},"
+          " above the macro's supply of 0.86 to 0.95 V")
     print(f"violations = {violations}")
-    for corner in LIBERTY:
+    for corner in liberty:
         figures = timing[corner]
         slack = min(figures["setup_slack_ns"], figures["hold_slack_ns"])
         print(f"slack_{corner}_ns = {slack:.4f}")
@@ -150,7 +173,7 @@ def main():
         print(f"hold_slack_{corner}_ns = {figures['hold_slack_ns']:.4f}")
         print(f"arrival_{corner}_min_ns = {figures['arrival_min_ns']:.4f}")
         print(f"arrival_{corner}_max_ns = {figures['arrival_max_ns']:.4f}")
-    print(f"macro_outputs = {MACRO_OUTPUTS}")
+    print(f"macro_outputs = {macro_outputs(args.banks)}")
     print(f"cells = {cells}")
     print(f"cell_area_um2 = {area:.1f}")
     print(f"core_area_um2 = {core:.1f}")

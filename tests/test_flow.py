@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 import importlib.util
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -84,3 +85,49 @@ def test_violations_disagree_or_missing(tmp_path):
     (tmp_path / "5_route_drc.rpt").unlink()
     with pytest.raises(OSError):
         run_flow.route_violations(tmp_path, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Macro window
+# ------------------------------------------------------------------------------
+
+ROOT = SCRIPT.parent.parent
+WINDOW = tomllib.loads((ROOT / "flow" / "macro_window.toml").read_text())
+
+
+def flow_rows(config):
+    return {spec["name"]: spec for spec in tomllib.loads((ROOT / config).read_text()).get("spec", [])
+            if spec["figure"].startswith("flow.arrival_")}
+
+
+def test_macro_outputs_of_one_macro_and_of_the_bank():
+    assert run_flow.macro_outputs(1) == 15
+    assert run_flow.macro_outputs(4) == 21
+
+
+def test_kit_liberty_from_the_window(tmp_path):
+    assert run_flow.kit_liberty() == {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+                                      "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+    with pytest.raises(run_flow.FlowError):
+        run_flow.kit_liberty(tmp_path / "missing.toml")
+    (tmp_path / "window.toml").write_text('[flow.slow]\nwindow = "ss_cold"\n')
+    with pytest.raises(run_flow.FlowError):
+        run_flow.kit_liberty(tmp_path / "window.toml")
+
+
+@pytest.mark.parametrize("config", ["signoff/sram256.toml"])
+def test_flow_window_rows_hold_the_window_file_pair(config):
+    pairs = {kit: WINDOW["corner"][corner["window"]] for kit, corner in WINDOW["flow"].items()}
+    rows = flow_rows(config)
+    assert rows, f"{config} has no flow window row"
+    for row in rows.values():
+        kit = row["figure"].split("_")[1]
+        if "min" in row:
+            assert row["min"] == pairs[kit]["hold_ns"], row["name"]
+        if "max" in row:
+            assert row["max"] == -pairs[kit]["setup_ns"], row["name"]
+
+
+def test_output_hold_is_the_fastest_re_less_its_margin():
+    output = WINDOW["output"]
+    assert 0 < output["hold_ns"] <= output["fastest_re_ns"] - output["margin_ns"]
