@@ -5,6 +5,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import dataclasses
 import fnmatch
 import io
 import math
@@ -20,7 +21,9 @@ HISTOGRAM_HEADER = ["corner", "workload", "write_cycles", "count"]
 WRITE_TIME_HEADER = ["corner", "first_cycle_ns", "t_short_ns"]
 WORKLOADS = ("random", "march")
 WRITE_CYCLES = (1, 2, 3, 4, 5)
-SOURCES = ("extracted", "schematic", "model", "drawn", "RTL", "routed")
+SOURCES = ("model", "drawn", "RTL", "routed")
+NETLISTS = ("schematic", "layout", "configured")
+FLOW_BENCH = "flow"
 RUN_KEYS = ("name", "commit", "tree", "command", "machine", "date", "values")
 CONFIGS = ("sram256", "array")
 CELL_FIGURES = ("area_um2", "width_um", "height_um")
@@ -32,6 +35,7 @@ SAMPLE = re.compile(r"sample \d+")
 TREE = re.compile(r"no local changes|uncommitted changes to \S.*")
 VALUES_FILE = re.compile(r"[\w.+-]+\.values\.csv")
 TREE_PATHS = 4
+WINDOW = Path("flow") / "macro_window.toml"
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -86,6 +90,7 @@ class Config:
     name: str
     corners: list[Corner]
     rows: list[Row]
+    drawn: list[str] = field(default_factory=list)
 
     def row(self, name: str) -> Row | None:
         return next((row for row in self.rows if row.name == name), None)
@@ -119,7 +124,10 @@ def read_config(path: Path, root: Path) -> Config:
         if row.name in seen:
             raise DatasheetError(f"{path}: row {row.name} is given twice")
         seen.add(row.name)
-    return Config(own.get("name", path.stem), corners, rows)
+    library = own.get("library", {})
+    drawn = list(library.get("cells", [])) if "layout" in library else []
+    drawn += [cell["name"] for cell in own.get("cell", []) if "layout" in cell and cell["name"] not in drawn]
+    return Config(own.get("name", path.stem), corners, rows, drawn)
 
 
 def _corner(entry: dict, path: Path) -> Corner:
@@ -244,6 +252,7 @@ class Run:
     verdicts: dict[str, str]
     bench: str | None = None
     corners: list[str] = field(default_factory=list)
+    renamed: dict[str, str] = field(default_factory=dict)
 
     def scope(self) -> str:
         if self.bench is None:
@@ -281,8 +290,8 @@ def read_runs(path: Path) -> Runs:
     sources = data.get("source", {})
     for config, rows in sources.items():
         for row, source in rows.items():
-            if source.split()[0].rstrip(",") not in SOURCES:
-                raise DatasheetError(f"{path}: source '{source}' of {config}.{row} is not one of {SOURCES}")
+            if not isinstance(source, str) or not source.strip():
+                raise DatasheetError(f"{path}: source of {config}.{row} is not a text")
     notes = data.get("note", {})
     for config, rows in notes.items():
         for row, note in rows.items():
@@ -299,7 +308,7 @@ def _run(entry: dict, path: Path) -> Run:
     missing = [key for key in RUN_KEYS if key not in entry]
     if missing:
         raise DatasheetError(f"{path}: {label} has no {', '.join(missing)}")
-    unknown = sorted(set(entry) - set(RUN_KEYS) - {"verdict", "bench", "corners"})
+    unknown = sorted(set(entry) - set(RUN_KEYS) - {"verdict", "bench", "corners", "renamed"})
     if unknown:
         raise DatasheetError(f"{path}: {label} has unknown keys {unknown}")
     if not TREE.fullmatch(entry["tree"]):
@@ -321,15 +330,23 @@ def _run(entry: dict, path: Path) -> Run:
             raise DatasheetError(f"{path}: bench run {label} needs its corners and one values file")
         if entry.get("verdict"):
             raise DatasheetError(f"{path}: bench run {label} has a verdict; only a whole run has one")
+    renamed = entry.get("renamed", {})
+    if not isinstance(renamed, dict) or not all(isinstance(name, str) for name in renamed.values()):
+        raise DatasheetError(f"{path}: renamed of {label} must give each row's old name its new one")
     return Run(entry["name"], entry["commit"], entry["tree"], entry["command"], entry["machine"],
                str(entry["date"]), dict(values), dict(entry.get("verdict", {})), bench,
-               list(corners or []))
+               list(corners or []), dict(renamed))
 
 
 def read_run_values(inputs: Path, runs: Runs, config: Config) -> list[Value]:
     """Every figure of one configuration, each tagged with the run that gave it."""
-    return merge_run_values([(run, read_values(inputs / run.values[config.name], run.name))
+    return merge_run_values([(run, renamed(read_values(inputs / run.values[config.name], run.name), run))
                              for run in runs.of(config.name)], config)
+
+
+def renamed(values: list[Value], run: Run) -> list[Value]:
+    """A run's values under the rows' present names; the copied file keeps the names that the run gave."""
+    return [dataclasses.replace(value, row=run.renamed.get(value.row, value.row)) for value in values]
 
 
 def merge_run_values(given: list[tuple[Run, list[Value]]], config: Config) -> list[Value]:
@@ -487,6 +504,7 @@ class Figures:
     values: list[Value]
     runs: Runs
     pending: dict[str, str]
+    kit_corners: dict[str, str] = field(default_factory=dict)
 
     @property
     def sources(self) -> dict[str, str]:
@@ -576,11 +594,44 @@ def electrical(figures: Figures) -> list[Line]:
         for value in values:
             if value.unit != row.unit:
                 raise DatasheetError(f"{row.name} at {value.where} is in '{value.unit}', not '{row.unit}'")
-        if values and row.name not in sources:
-            raise DatasheetError(f"row {row.name} of {config.name} has a figure but run.toml gives no source")
-        lines += _row_lines(row, values, reason, corner_names, sources.get(row.name, ""),
-                            notes.get(row.name))
+        source = row_source(config, row, values, sources.get(row.name, "")) if values else ""
+        found = _row_lines(row, values, reason, corner_names, source, notes.get(row.name))
+        if row.figure.startswith(f"{FLOW_BENCH}.") and figures.kit_corners:
+            for line in found:
+                line.corner = kit_corner(row, figures.kit_corners)
+        lines += found
     return lines
+
+
+def row_source(config: Config, row: Row, values: list[Value], detail: str) -> str:
+    """Where a row's figures come from: the netlist that its run recorded, then the detail of run.toml."""
+    netlists = sorted({value.netlist for value in values})
+    if len(netlists) != 1 or netlists[0] not in NETLISTS:
+        raise DatasheetError(f"row {row.name} of {config.name} was run on the netlists {netlists}, not on "
+                             f"one of {NETLISTS}")
+    netlist = netlists[0]
+    first = detail.split()[0].rstrip(",") if detail.strip() else ""
+    if netlist == "configured":
+        if first not in SOURCES:
+            raise DatasheetError(f"row {row.name} of {config.name} comes from the bench's own command, so "
+                                 f"run.toml must give its source, starting with one of {SOURCES}")
+        return detail
+    if first in ("extracted", "schematic", "layout"):
+        raise DatasheetError(f"run.toml gives the source of {config.name}.{row.name} as '{detail}', but its "
+                             f"netlist is the run's own ({netlist})")
+    drawn = " and ".join(config.drawn)
+    if netlist == "layout":
+        label = f"extracted {drawn}" if drawn else "extracted"
+    else:
+        label = f"schematic, extracted {drawn}" if drawn else "schematic"
+    return f"{label}, {detail}" if detail else label
+
+
+def kit_corner(row: Row, labels: dict[str, str]) -> str:
+    """The kit corner that a flow row's figure names, or every kit corner."""
+    name = "_" + row.figure.split(".", 1)[1] + "_"
+    named = [label for corner, label in labels.items() if f"_{corner}_" in name]
+    return " and ".join(named or labels.values())
 
 
 def _row_lines(row: Row, values: list[Value], reason: str | None, corners: list[str],
@@ -650,6 +701,83 @@ def _row_lines(row: Row, values: list[Value], reason: str | None, corners: list[
 
 
 # ==============================================================================
+# Macro window
+# ==============================================================================
+
+@dataclass
+class Window:
+    setup_ns: dict[str, float]
+    hold_ns: dict[str, float]
+    sources: dict[str, str]
+    output_hold_ns: float
+    output_source: str
+    kit_corners: dict[str, str]
+    hold_source: str = ""
+
+
+def read_window(path: Path, corners: list[str]) -> Window:
+    data = read_toml(path)
+    pairs = data.get("corner", {})
+    missing = [corner for corner in corners if corner not in pairs]
+    unknown = sorted(set(pairs) - set(corners))
+    if missing or unknown:
+        raise DatasheetError(f"{path}: no pair at {missing}, or a pair at unknown corners {unknown}")
+    window = Window({}, {}, {}, 0.0, "", {})
+    for corner in corners:
+        pair = pairs[corner]
+        try:
+            setup, hold, source = float(pair["setup_ns"]), float(pair["hold_ns"]), str(pair["source"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: the pair at {corner} lacks or garbles {error}") from None
+        if not (math.isfinite(setup) and math.isfinite(hold)) or hold < 0 or -setup <= hold:
+            raise DatasheetError(f"{path}: at {corner} an input must settle {-setup:g} ns after CLK rise "
+                                 f"and hold {hold:g} ns, an empty window")
+        window.setup_ns[corner], window.hold_ns[corner], window.sources[corner] = setup, hold, source
+
+    window.hold_source = str(data.get("input", {}).get("hold_source", ""))
+    if not window.hold_source:
+        raise DatasheetError(f"{path}: [input] gives no hold_source")
+
+    output = data.get("output", {})
+    try:
+        hold, fastest, margin = (float(output[key]) for key in ("hold_ns", "fastest_re_ns", "margin_ns"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: [output] lacks or garbles {error}") from None
+    if not 0 < hold <= fastest - margin + 1e-9:
+        raise DatasheetError(f"{path}: output hold {hold:g} ns is not within the fastest RE {fastest:g} ns "
+                             f"less {margin:g} ns")
+    window.output_hold_ns = hold
+    window.output_source = f"fastest RE, {fastest:g} ns, less {margin:g} ns"
+
+    for name, kit in data.get("flow", {}).items():
+        if not isinstance(kit, dict) or kit.get("window") not in corners or not kit.get("label"):
+            raise DatasheetError(f"{path}: kit corner {name} needs a label and a macro corner as its window")
+        window.kit_corners[name] = f"{kit['label']} (pair of {kit['window']})"
+    if not window.kit_corners:
+        raise DatasheetError(f"{path} names no kit corner of the flow")
+    return window
+
+
+def window_figures(edge: "Edge", kind: str, window: Window) -> list["EdgeFigure"]:
+    """Figures of an edge from the macro window, one for each value with the corners that share it."""
+    if kind == "output_hold":
+        return [EdgeFigure("every corner", window.output_hold_ns, f"{typed(window.output_hold_ns)} ns",
+                           window.output_source, "")]
+    if kind not in ("setup", "hold"):
+        raise DatasheetError(f"edge {edge.symbol}: window figure {kind} is not setup, hold or output_hold")
+    values = window.setup_ns if kind == "setup" else window.hold_ns
+    groups: dict[tuple[float, str], list[str]] = {}
+    for corner, value in values.items():
+        source = window.sources[corner] if kind == "setup" else window.hold_source
+        groups.setdefault((value, source), []).append(corner)
+    if len(groups) == 1:
+        (value, source), = groups
+        return [EdgeFigure("every corner", None, f"{typed(value)} ns", source, "")]
+    return [EdgeFigure(", ".join(corners), None, f"{typed(value)} ns", source, "")
+            for (value, source), corners in groups.items()]
+
+
+# ==============================================================================
 # Cycle edges
 # ==============================================================================
 
@@ -694,6 +822,8 @@ def edge_figures(edge: Edge, sheet: "Sheet") -> list[EdgeFigure]:
                         for corner, ns in getattr(table, column).items()]
         elif "row" in entry:
             figures.append(_row_figure(edge, entry, sheet))
+        elif "window" in entry:
+            figures += window_figures(edge, entry["window"], sheet.window)
         elif "ns" in entry:
             figures.append(_typed_figure(entry, float(entry["ns"]), f"{typed(entry['ns'])} ns"))
         elif "min_ns" in entry or "max_ns" in entry:
@@ -706,7 +836,8 @@ def edge_figures(edge: Edge, sheet: "Sheet") -> list[EdgeFigure]:
         elif "text" in entry:
             figures.append(_typed_figure(entry, None, entry["text"]))
         else:
-            raise DatasheetError(f"edge {edge.symbol}: a figure has no ns, bound, text, row or write_time")
+            raise DatasheetError(f"edge {edge.symbol}: a figure has no ns, bound, text, row, window or "
+                                 f"write_time")
     return figures
 
 
@@ -726,7 +857,8 @@ def _row_figure(edge: Edge, entry: dict, sheet: "Sheet") -> EdgeFigure:
             raise DatasheetError(f"edge {edge.symbol}: row {row.name} has no figure at {entry['corner']}")
         if row.unit != "ns":
             raise DatasheetError(f"edge {edge.symbol}: row {row.name} is in '{row.unit}', not ns")
-        source = figures.sources[row.name]
+        source = row_source(figures.config, row, [value for value in figures.values if value.row == row.name],
+                            figures.sources.get(row.name, ""))
         return EdgeFigure(entry["corner"], value.value, f"{number(value.value)} ns",
                           f"row {row.name}, {source}", value.run)
     raise DatasheetError(f"edge {edge.symbol}: no configuration has a row {entry['row']}")
@@ -763,6 +895,7 @@ class Sheet:
     histograms: Histograms | None
     histograms_path: str
     layout: str
+    window: Window
 
 
 def list_table(header: list[str], rows: list[list[str]], widths: list[int] | None = None) -> list[str]:
@@ -899,7 +1032,9 @@ def model_write_series(sheet: Sheet) -> list[tuple[str, dict[str, float], str, s
                     points[corner] = value.value
             if points:
                 runs = dict.fromkeys(value.run for value in figures.values if value.row == row.name)
-                series.append((row.name, points, figures.sources[row.name], ", ".join(runs)))
+                values = [value for value in figures.values if value.row == row.name]
+                source = row_source(figures.config, row, values, figures.sources.get(row.name, ""))
+                series.append((row.name, points, source, ", ".join(runs)))
     return series
 
 
@@ -981,7 +1116,7 @@ def render(template: str, sheet: Sheet) -> str:
 # ==============================================================================
 
 def load(inputs: Path, configs: list[Path], pending_path: Path, histograms: Path, layout: Path,
-         root: Path) -> Sheet:
+         root: Path, window_path: Path | None = None) -> Sheet:
     runs = read_runs(inputs / "run.toml")
     pending = read_pending(pending_path)
     loaded = [read_config(path, root) for path in configs]
@@ -991,8 +1126,10 @@ def load(inputs: Path, configs: list[Path], pending_path: Path, histograms: Path
     unknown += sorted({config for run in runs.runs for config in run.values} - names - set(unknown))
     if unknown:
         raise DatasheetError(f"run.toml names unknown configurations {unknown}")
-    figures = [Figures(config, read_run_values(inputs, runs, config), runs, pending) for config in loaded]
     corners = [corner.name for corner in loaded[0].corners]
+    window = read_window(window_path or root / WINDOW, corners)
+    figures = [Figures(config, read_run_values(inputs, runs, config), runs, pending, window.kit_corners)
+               for config in loaded]
     diagram_corner, edges = read_cycle(inputs / "cycle.toml")
     if not layout.is_file():
         raise DatasheetError(f"{layout} is missing")
@@ -1000,7 +1137,7 @@ def load(inputs: Path, configs: list[Path], pending_path: Path, histograms: Path
                  write_time=read_write_time(inputs / "write_time.csv", corners),
                  histograms=read_histograms(histograms, corners),
                  histograms_path=_relative(histograms, ROOT),
-                 layout=os.path.relpath(layout.resolve(), inputs.resolve()))
+                 layout=os.path.relpath(layout.resolve(), inputs.resolve()), window=window)
 
 
 def _relative(path: Path, root: Path) -> str:
@@ -1011,13 +1148,13 @@ def _relative(path: Path, root: Path) -> str:
 
 
 def build(inputs: Path, output: Path, configs: list[Path], pending: Path, histograms: Path,
-          layout: Path, root: Path, plots: bool = True) -> Path:
+          layout: Path, root: Path, plots: bool = True, window: Path | None = None) -> Path:
     from . import datasheet_plots
 
     template = inputs / "sram256.rst.in"
     if not template.is_file():
         raise DatasheetError(f"{template} is missing")
-    sheet = load(inputs, configs, pending, histograms, layout, root)
+    sheet = load(inputs, configs, pending, histograms, layout, root, window)
     text = render(template.read_text(), sheet)
     output.mkdir(parents=True, exist_ok=True)
     if plots:
@@ -1052,11 +1189,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--pending", type=Path, default=ROOT / "signoff" / "pending")
     parser.add_argument("--histograms", type=Path, default=ROOT / "doc" / "write_cycles.csv")
     parser.add_argument("--layout", type=Path, default=ROOT / "doc" / "array_layout.png")
+    parser.add_argument("--window", type=Path, default=ROOT / WINDOW,
+                        help="input pair and output hold at the macro's CLK pin")
     parser.add_argument("--root", type=Path, default=ROOT, help="project root, for the include keys")
     arguments = parser.parse_args(argv)
     try:
         path = build(arguments.inputs, arguments.output, arguments.config, arguments.pending,
-                     arguments.histograms, arguments.layout, arguments.root)
+                     arguments.histograms, arguments.layout, arguments.root, window=arguments.window)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 from .datasheet import (CONFIGS, ROOT, Config, DatasheetError, Run, Runs, merge_run_values, read_config,
-                        read_runs, read_toml, read_values, split_where)
+                        read_runs, read_toml, read_values, renamed, split_where)
 
 COMPLETE = ("PASS", "OPEN")
 
@@ -28,9 +28,11 @@ BANNER = """\
 # (signoff sim of one bench), which copy the run's values beside this file.
 # A bench run's commit and tree are read when its values are copied, after the
 # run, and the tree leaves out this folder. No two runs may give one row at one
-# corner. [source] and [note] are kept by hand. A source says where the
-# figures of a row come from (extracted, schematic, model, drawn, RTL or
-# routed, then the detail), and a note is printed beside them.
+# corner. A renamed table maps the row names that a run gave to the present
+# ones. [source] and [note] are kept by hand. The netlist of a row's figures
+# comes from its run, and a source adds what was simulated on it; a row from
+# a bench's own command needs one, starting with model, drawn, RTL or routed.
+# A note is printed beside the figures.
 """
 
 
@@ -53,6 +55,8 @@ def run_lines(run: Run) -> list[str]:
         entries["bench"] = quoted(run.bench)
         entries["corners"] = "[" + ", ".join(map(quoted, run.corners)) + "]"
     entries["values"] = inline(run.values)
+    if run.renamed:
+        entries["renamed"] = inline(run.renamed)
     if run.verdicts:
         entries["verdict"] = inline(run.verdicts)
     width = max(map(len, entries))
@@ -241,7 +245,7 @@ def copy_bench(root: Path, inputs: Path, config_path: Path, bench: str, folder: 
     if any(file in other.values.values() for other in kept):
         raise DatasheetError(f"{file} is named by a run that this one does not replace")
 
-    given = [(other, read_values(inputs / other.values[config.name], other.name))
+    given = [(other, renamed(read_values(inputs / other.values[config.name], other.name), other))
              for other in kept if config.name in other.values]
     given.append((run, [dataclasses.replace(value, run=run.name) for value in values]))
     merge_run_values(given, config)

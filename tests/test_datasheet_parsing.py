@@ -10,9 +10,10 @@ from types import SimpleNamespace
 import pytest
 
 from sram_measure import datasheet_plots, datasheet_values
-from sram_measure.datasheet import (DatasheetError, Figures, electrical, limit_text, main, model_write_series,
-                                    read_config, read_histograms, read_pending, read_run_values, read_runs,
-                                    read_write_time, summary)
+from sram_measure.datasheet import (DatasheetError, Edge, Figures, electrical, limit_text, main,
+                                    model_write_series, read_config, read_histograms, read_pending,
+                                    read_run_values, read_runs, read_window, read_write_time, summary,
+                                    window_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -101,10 +102,10 @@ values  = { mini = "mini.values.csv" }
 verdict = { mini = "SIGNOFF PASS" }
 
 [source.mini]
-access = "extracted array"
-cycles = "schematic cell"
+access = "far cell of the array"
+cycles = "mismatch cell"
 area   = "drawn block"
-retry  = "extracted array"
+retry  = "whole block"
 """
 
 
@@ -133,7 +134,7 @@ def lines_of(project, values=None, pending=None, run=None):
     return electrical(figures)
 
 
-RUN_WITHOUT_RETRY = RUN.replace('retry  = "extracted array"\n', "")
+RUN_WITHOUT_RETRY = RUN.replace('retry  = "whole block"\n', "")
 
 
 def without(text, row):
@@ -150,7 +151,7 @@ def test_every_row_in_file_order(project):
     access = [line for line in lines if line.of == "access"]
     assert [(line.corner, line.figure) for line in access] == [("tt", "1.20 ns"), ("ss_cold", "2.50 ns")]
     assert access[0].limit == "at most 10 ns"
-    assert access[0].source == "extracted array" and access[1].source == ""
+    assert access[0].source == "schematic, far cell of the array" and access[1].source == ""
 
 
 def test_samples_are_summarised(project):
@@ -199,9 +200,33 @@ def test_unknown_corner_fails(project):
         lines_of(project, values=VALUES.replace("access,tt,", "access,ff_hot,"))
 
 
-def test_figure_without_source_fails(project):
-    with pytest.raises(DatasheetError, match="no source"):
-        lines_of(project, run=RUN.replace('access = "extracted array"\n', ""))
+def test_figure_of_an_own_command_without_source_fails(project):
+    with pytest.raises(DatasheetError, match="must give its source"):
+        lines_of(project, run=RUN.replace('area   = "drawn block"\n', ""))
+
+
+def test_schematic_row_without_source_takes_the_run_netlist(project):
+    lines = lines_of(project, run=RUN.replace('access = "far cell of the array"\n', ""))
+    assert [line.source for line in lines if line.of == "access"][0] == "schematic"
+
+
+def test_source_against_the_run_netlist_fails(project):
+    with pytest.raises(DatasheetError, match="netlist is the run's own"):
+        lines_of(project, run=RUN.replace('"far cell of the array"', '"extracted array"'))
+
+
+def test_row_on_two_netlists_fails(project):
+    with pytest.raises(DatasheetError, match="on the netlists"):
+        lines_of(project, values=VALUES.replace("access,ss_cold,2.5,ns,schematic", "access,ss_cold,2.5,ns,layout"))
+
+
+def test_layout_row_names_the_drawn_cells(project):
+    own = OWN.replace('include = "signoff/mini.limits.toml"\n',
+                      'include = "signoff/mini.limits.toml"\n\n[[cell]]\nname = "array"\nlayout = "a.gds"\n')
+    (project / "signoff" / "mini.toml").write_text(own)
+    lines = lines_of(project, values=VALUES.replace("ns,schematic", "ns,layout"))
+    assert [line.source for line in lines if line.of == "access"][0] == "extracted array, far cell of the array"
+    assert [line.source for line in lines if line.of == "retry"][0] == "schematic, extracted array, whole block"
 
 
 def test_source_of_a_row_without_figure_fails(project):
@@ -210,7 +235,7 @@ def test_source_of_a_row_without_figure_fails(project):
 
 
 def test_unknown_source_kind_fails(project):
-    with pytest.raises(DatasheetError, match="is not one of"):
+    with pytest.raises(DatasheetError, match="must give its source"):
         lines_of(project, run=RUN.replace('"drawn block"', '"estimated block"'))
 
 
@@ -400,7 +425,7 @@ def test_values_copied_with_sources_kept(tmp_path):
     assert len(runs.runs) == 1 and run.bench is None
     assert run.command == "make signoff" and run.verdicts["array"] == "SIGNOFF OPEN"
     assert run.values == {"sram256": "sram256.values.csv", "array": "array.values.csv"}
-    assert runs.sources["sram256"]["access"] == "extracted array"
+    assert runs.sources["sram256"]["access"] == "far cell of the array"
     assert (inputs / "array.values.csv").read_text().startswith("row,where")
 
 
@@ -462,7 +487,7 @@ about  = "first-cycle write time, model"
     runs = read_runs(project / "run.toml")
     sheet = SimpleNamespace(figures=[Figures(config, read_run_values(project, runs, config), runs, {})])
     series = model_write_series(sheet)
-    assert series == [("model_write", {"tt": 0.52, "ss_cold": 1.61}, "model", "test run")]
+    assert series == [("model_write", {"tt": 0.52, "ss_cold": 1.61}, "schematic, model", "test run")]
 
     nominal = tmp_path / "write_time.csv"
     nominal.write_text("# run: nominal\n# source: schematic\ncorner,first_cycle_ns,t_short_ns\n"
@@ -470,3 +495,100 @@ about  = "first-cycle write time, model"
     image = tmp_path / "write_time.png"
     datasheet_plots.write_time(read_write_time(nominal, CORNERS), series, ["tt", "ss_cold"], image)
     assert 0 < image.stat().st_size < 100_000
+
+
+# ------------------------------------------------------------------------------
+# Renamed rows, kit corners and the macro window
+# ------------------------------------------------------------------------------
+
+def test_renamed_row_keeps_the_run_file(project):
+    (project / "mini.values.csv").write_text(VALUES.replace("access,", "old_access,"))
+    run = RUN.replace('verdict = {', 'renamed = { old_access = "access" }\nverdict = {')
+    lines = lines_of(project, run=run)
+    assert [line.figure for line in lines if line.of == "access"] == ["1.20 ns", "2.50 ns"]
+    assert (project / "mini.values.csv").read_text().count("old_access,") == 2
+
+
+def test_flow_rows_are_filed_at_the_kit_corners(project):
+    (project / "signoff" / "mini.toml").write_text(OWN + """
+[[bench]]
+name    = "flow"
+command = "true"
+
+[[spec]]
+name    = "slack_slow"
+figure  = "flow.slack_slow_ns"
+min     = 0
+unit    = "ns"
+corners = ["tt"]
+
+[[spec]]
+name    = "routed"
+figure  = "flow.violations"
+max     = 0
+corners = ["tt"]
+""")
+    (project / "mini.values.csv").write_text(VALUES + "slack_slow,tt,0.3,ns,configured\nrouted,tt,0,,configured\n")
+    (project / "run.toml").write_text(RUN + 'slack_slow = "routed controller"\nrouted = "routed controller"\n')
+    config = read_config(project / "signoff" / "mini.toml", project)
+    runs = read_runs(project / "run.toml")
+    kit = {"slow": "kit slow, 1.08 V", "fast": "kit fast, 1.32 V"}
+    lines = electrical(Figures(config, read_run_values(project, runs, config), runs, {}, kit))
+    assert [line.corner for line in lines if line.of == "slack_slow"] == ["kit slow, 1.08 V"]
+    assert [line.corner for line in lines if line.of == "routed"] == ["kit slow, 1.08 V and kit fast, 1.32 V"]
+    assert [line.corner for line in lines if line.of == "access"] == ["tt", "ss_cold"]
+
+
+WINDOW = """
+[corner.tt]
+setup_ns = -0.8
+hold_ns  = 0.1
+source   = "budget"
+
+[corner.ss_cold]
+setup_ns = -2.4
+hold_ns  = 0.1
+source   = "RE at ss_cold"
+
+[input]
+hold_source = "budget of the cycle"
+
+[output]
+fastest_re_ns = 1.78
+margin_ns     = 0.25
+hold_ns       = 1.5
+
+[flow.slow]
+label  = "kit slow"
+window = "ss_cold"
+"""
+
+
+def window_of(tmp_path, text):
+    (tmp_path / "window.toml").write_text(text)
+    return read_window(tmp_path / "window.toml", ["tt", "ss_cold"])
+
+
+def test_window_pairs_and_output_hold(tmp_path):
+    window = window_of(tmp_path, WINDOW)
+    assert window.setup_ns == {"tt": -0.8, "ss_cold": -2.4}
+    assert window.output_hold_ns == 1.5
+    assert window.kit_corners == {"slow": "kit slow (pair of ss_cold)"}
+    setup = window_figures(Edge("t_SU", "", []), "setup", window)
+    assert [(figure.corner, figure.text) for figure in setup] == [("tt", "-0.8 ns"), ("ss_cold", "-2.4 ns")]
+    hold = window_figures(Edge("t_H", "", []), "hold", window)
+    assert [(figure.corner, figure.text, figure.source) for figure in hold] == \
+        [("every corner", "0.1 ns", "budget of the cycle")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("[corner.ss_cold]", "[corner.ff_hot]"), "no pair at"),
+    (("setup_ns = -2.4", "setup_ns = 0.05"), "empty window"),
+    (("hold_ns       = 1.5", "hold_ns       = 1.6"), "not within the fastest RE"),
+    (("hold_ns       = 1.5", "hold_ns       = nan"), "not within the fastest RE"),
+    (('window = "ss_cold"', 'window = "ff_cold"'), "kit corner slow"),
+    (('hold_source = "budget of the cycle"', ""), "hold_source"),
+])
+def test_window_that_cannot_hold_fails(tmp_path, change, message):
+    with pytest.raises(DatasheetError, match=message):
+        window_of(tmp_path, WINDOW.replace(*change))

@@ -82,7 +82,7 @@ def test_one_row_from_two_runs_at_other_corners(project):
     access = [line for line in lines_of(project, run=run, whole=whole, bench=bench) if line.of == "access"]
     assert [(line.corner, line.figure, line.run) for line in access] == \
         [("tt", "1.10 ns", "read bench"), ("ss_cold", "2.50 ns", "test run")]
-    assert access[0].source == "extracted array" and access[1].source == ""
+    assert access[0].source == "schematic, far cell of the array" and access[1].source == ""
 
 
 @pytest.mark.parametrize("row", ["access,tt,1.2,ns,schematic", "retry,tt,2.0,,schematic"])
@@ -218,7 +218,7 @@ def test_bench_run_is_added_beside_the_whole_run(tree):
     assert (run.bench, run.corners, run.values) == ("read", ["tt", "ss_cold"], {"mini": "mini.read.values.csv"})
     assert run.command == "signoff sim signoff/mini.toml read --corner tt,ss_cold"
     assert len(run.commit) == 40 and run.tree == "no local changes"
-    assert runs.sources["mini"]["access"] == "extracted array" and runs.notes["mini"]["area"] == "by hand"
+    assert runs.sources["mini"]["access"] == "far cell of the array" and runs.notes["mini"]["area"] == "by hand"
     assert (inputs / "mini.read.values.csv").read_text() == READ_VALUES
     assert [line.run for line in lines_of(tree, inputs=inputs) if line.of == "retry"] == ["read bench"]
 
@@ -286,7 +286,7 @@ def test_whole_run_replaces_every_bench_run(tree):
     runs = read_runs(inputs / "run.toml")
     assert [(run.name, run.bench) for run in runs.runs] == [(runs.runs[0].name, None)]
     assert not (inputs / "mini.read.values.csv").exists()
-    assert runs.sources["mini"]["access"] == "extracted array"
+    assert runs.sources["mini"]["access"] == "far cell of the array"
 
 
 def test_whole_run_needs_its_command(tree, capsys):
