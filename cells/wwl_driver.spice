@@ -15,7 +15,9 @@ XL    SEL WENB WEN SELB VDD VSS latchn
 XLS   SELB SELL VDD VSS inv
 
 * rail choice
-* HI is stable whenever WEN is low, so the two pull-up gates are never low together
+* HI must be stable while WEN is high, or PHB and PLB can be low together
+* and short VDD to VWWL_LOW. HI follows FIRST, which changes only in the
+* input window after CLK rise, while WEN is low.
 XGD   SELL WEN     GB  VDD VSS nand2
 XGH   SELL WEN HI  PHB VDD VSS nand3
 XGL   SELL WEN HIB PLB VDD VSS nand3

@@ -208,5 +208,44 @@ write times ran from 1.18 to 3.71 ns with a mean of 1.89 ns, and t_short
 from 4.04 to 5.13 ns.
 
 The halfselect_mc bench with the loads of section 2 gave no flip at ff_hot
-without mismatch, with a smallest Q - QB of 0.941 V. Its 200-sample run was
-not made with these loads.
+without mismatch, with a smallest Q - QB of 0.941 V.
+
+The figures above were taken on the schematic cell without storage-node
+wiring. The CI script's run of commit 1584c6b keeps the loads of section 2 and
+takes the cell with its drawn storage-node wiring. Its figures, as the
+datasheet and the README record them, are compared in the table below. Only
+the runs that CI makes were compared, write_mc with 200 samples at ss_cold and
+halfselect_mc with 200 samples at ff_hot. The runs without mismatch were not
+made again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell without wiring
+     - CI run of 1584c6b
+   * - write_mc at ss_cold, samples written in the first cycle
+     - 190 of 200
+     - 191 of 200
+   * - write_mc at ss_cold, write cycles
+     - 1 to 2
+     - 1 to 2
+   * - write_mc at ss_cold, first-cycle write time (ns)
+     - 1.18 to 3.71
+     - 1.35 to 4.11
+   * - write_mc at ss_cold, t_short (ns)
+     - 4.04 to 5.13
+     - 4.17 to 5.09
+   * - halfselect_mc at ff_hot, flips
+     - 0, one run without mismatch
+     - 0 in 200 samples
+   * - halfselect_mc at ff_hot, smallest Q - QB (V)
+     - 0.941, one run without mismatch
+     - 0.940 over 200 samples
+
+With the wired cell the shortest and longest first-cycle write times are 14
+and 11% longer, and t_short moved by less than 0.15 ns at either end. One
+more sample wrote in the first cycle, and no sample took a third. The smallest
+Q - QB over 200 samples with mismatch is 1 mV below that of the earlier run
+without mismatch, so the two half-select figures do not compare like with
+like, and both leave the cells far from a flip.

@@ -121,7 +121,7 @@ below.
 | standby_leakage | <= 2 uA | 0.997 uA | ff_hot | extracted array |
 | active_power | <= 100 uW | 53.5 uW | tt | extracted array |
 | array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
-| far_read_access (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
+| far_read_access_wire_cap (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
 
 The model, logic and flow rows come from the same CI run of commit 1584c6b. The model's corner
 table was fitted by `make model-bench` (build/model/CORNER) on the cell with its drawn storage-node
@@ -166,20 +166,50 @@ this order. They are described in the table below.
 | DIN0..3 | in | high | write data |
 | DOUT0..3 | out | high | read data, latched at CLK fall, held until RE rises |
 | DONE | out | high | every bit of the addressed word equals DIN |
-| VDD, VSS | supply | | 0.86 to 0.95 V |
+| VDD | supply | | 0.86 to 0.95 V |
+| VSS | supply | | ground, the sources and bodies of every NMOS (node 0 in every bench) |
 | VWWL_LOW | supply | | underdrive rail, VDD - 0.15 V, from the bench |
 
-The controller's outputs must settle at the macro's inputs 0.1 to 0.8 ns after the external CLK rise
-at every corner, clock-tree delay included, and the flow that hardens the controller must constrain
-them so. RE opens the read path a fixed delay after CLK, so a later ROW would read the old row and
-write its data back into the half-selected cells. At the fastest point (ff, 0.95 V, 0 C), with the
-controller's edges placed 0.79 ns after CLK, RE rose 1.79 ns after CLK, 1.01 ns after the last input
-edge, and smoke passed (crossing run smoke_ff_cold_late, extracted array). At ss_cold the bound is
-2.4 ns (section 6). With the controller's edges 2.39 ns after CLK there, RE rose 4.02 ns after CLK,
-1.64 ns after the last input edge, and smoke passed with 0 errors over 4 checked reads and the retry
-in 2 write cycles (crossing run smoke_ss_cold_window_late, extracted array, on the work tree of commit
-9a7aa1e with the result sampling of Design failures, entry 22). With the edges 0.15 ns after CLK at
-ss_cold, smoke also passed (smoke_ss_cold_window_early). A write of N write cycles
+Every input is sampled by the macro's own timing after the CLK rise, so it must keep to a setup and
+hold pair at the macro's CLK pin. The setup time is negative, because an input may settle after the
+CLK rise. RE opens the read path a fixed delay after CLK, so a later ROW would read the old row and
+write its data back into the half-selected cells. DOUT and DONE are latched at CLK fall and keep the
+last cycle's values until RE rises, which sets the output hold. The pairs and the output hold are kept
+in `flow/macro_window.toml`, which the controller's flow and the datasheet both read, and are given
+in the table below.
+
+| corner | setup | hold | output hold | from |
+|---|---:|---:|---:|---|
+| tt, ff_hot, fs_hot | -0.8 ns | 0.1 ns | 1.5 ns | budget of the cycle |
+| ss_cold | -2.4 ns | 0.1 ns | 1.5 ns | RE at ss_cold (3.98 ns) less the row decoder (0.99 ns) and 0.5 ns, rounded down |
+| sf_cold | -0.8 ns | 0.1 ns | 1.5 ns | budget of the cycle, since RE at sf_cold and 0 C was not measured |
+
+The output hold is the fastest RE, 1.78 ns after CLK at ff, 0.95 V, 0 C (crossing run smoke_ff_cold),
+less 0.25 ns, rounded down to 0.1 ns. At the fastest point, with the controller's edges placed 0.79 ns
+after CLK, RE rose 1.79 ns after CLK, 1.01 ns after the last input edge, and smoke passed (crossing run
+smoke_ff_cold_late, extracted array). With the controller's edges 2.39 ns after CLK at ss_cold, RE
+rose 4.02 ns after CLK, 1.64 ns after the last input edge, and smoke passed with 0 errors over 4
+checked reads and the retry in 2 write cycles (crossing run smoke_ss_cold_window_late, extracted
+array, on the work tree of commit 9a7aa1e with the result sampling of Design failures, entry 22). With
+the edges 0.15 ns after CLK at ss_cold, smoke also passed (smoke_ss_cold_window_early).
+
+CLK to DOUT and CLK to DONE were measured on the smoke bench's waveforms, from the CLK rise to the last
+DOUT or DONE edge before the CLK fall (`sram_measure.post` with `--timing`). The runs were `signoff
+sim signoff/sram256.toml smoke --corner ss_cold` and `--corner ff_hot --at temp=0` on commit 06d638a
+with DOUT and DONE added to the smoke deck's saved nodes (runs smoke_ss_cold and smoke_ff_cold,
+extracted array, controller edges at the deck's cosim_delay of 200 ps). Their figures are given in the
+table below.
+
+| corner | RE after CLK | CLK to DOUT | CLK to DONE | first DOUT or DONE edge | last input edge |
+|---|---:|---:|---:|---:|---:|
+| ss_cold | 3.98 ns | 7.89 ns | 8.09 ns | 4.62 ns | 0.34 ns |
+| ff, 0.95 V, 0 C | 1.78 ns | 3.12 ns | 3.20 ns | 2.03 ns | 0.34 ns |
+
+Both runs gave 0 errors over 4 checked reads and the retry in 2 write cycles. At ss_cold, DOUT and DONE
+settle 1.9 ns before the CLK fall that latches them. At the fastest point they hold 0.53 ns beyond the
+output hold.
+
+A write of N write cycles
 takes N + 1 clock cycles, because the read that confirms a pulse comes in the next cycle. The cycles
 are given in the table below.
 
@@ -411,13 +441,24 @@ warning testbench adds about 2 s on one core to the logic bench, which now takes
 
 The flow (`flow/run_flow.py`) takes the controller through the kit's stock OpenROAD flow at a 20 ns
 clock with a 5% derate, at the kit's slow and fast Liberty corners, and judges the routed result one
-corner at a time. The macro-side outputs must arrive 0.1 to 0.8 ns after the external CLK rise at the
-fast corner, clock tree included. At the slow corner the bound is the RE delay at ss_cold (3.98 ns,
-the lesser of the read bench and the ss_cold_bcs crossing) less the row decoder's address-to-select
-delay there (0.99 ns, `make decoder-delay`, schematic) and 0.5 ns of margin, rounded down to 2.4 ns.
-DOUT and DONE are held until RE rises, at least 1.8 ns after CLK, which the input constraints use.
-The routed controller has 173 cells and 2,974 um2 of cell area, in a die of 14,104 um2, and its flow
-takes about a minute.
+corner at a time. Its constraints read the pairs and the output hold of section 4 from
+`flow/macro_window.toml`. The kit's fast corner is held to the pair of ff_hot and its slow corner to
+that of ss_cold, clock tree included, and DOUT and DONE are taken as valid from the CLK fall and
+held for the output hold. Each macro-side output is loaded with the largest macro input, 21.5 fF on
+a WSEL pin at ff_hot (20.7 fF at ss_cold), the charge over an edge divided by VDD on the schematic
+macro in standby (`flow/macro_input_cap.sp`, run as `make input-cap` does at ff_hot and ss_cold on
+commit 06d638a with that deck added, 474 and 499 s of analysis). The row decoder's delay in the slow
+pair comes from `make decoder-delay` (schematic). In a `make flow` run on commit 06d638a with these
+constraints added, the routed controller had 190 cells and 3,262 um2 of cell area in a die of 14,676
+um2, with the outputs at 0.317 to 0.359 ns (fast) and at most 0.851 ns (slow), and the worst slack
+0.325 ns (slow) and 0.136 ns (fast), both hold. The flow takes about a minute.
+
+The bank's controller (`rtl/sram_ctrl.sv` with BANKS = 4) has a flow of its own, `make flow-bank`
+(design nickname sram_ctrl_bank, `flow/bank_config.mk`, into build/flow_bank). It holds the same pairs
+and output hold, with ROW, WSEL, DIN and FIRST loaded by four macro inputs and each RD and WR by one.
+In a run on the same tree it routed with 0 violations, 269 cells and 4,658 um2 of cell area in a die of
+19,026 um2, with the outputs at 0.321 to 0.388 ns (fast) and at most 0.917 ns (slow), and the worst
+slack 0.446 ns (slow) and 0.186 ns (fast), both hold.
 
 ## 8. Layout of the repository
 
