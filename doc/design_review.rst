@@ -463,3 +463,90 @@ listed in the table below.
        stands in the list of open items: the six pattern runs take 179 at
        their 0.1 ns step (design failures 31 and 35).
      - yes
+
+7. Findings on the bank plan
+----------------------------
+
+The plan of the 1-kbit bank was read against the macro's timer, decoder,
+word check, driver and controller before the bank was built. Its findings
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R7-1
+     - One DOUT and one DONE pin for the whole bank would tie the four
+       macros' output latches together. A read of macro 1 after a write to
+       macro 0 would set DONE1's pull-down against DONE0's pull-up near
+       VDD/2, at the controller's input threshold.
+     - serious
+     - Each macro's DOUT and DONE on pins of their own, 20 in all, selected
+       inside the controller by the bank registered with the request.
+     - The bank bench reads macros 0 and 1 straight after a write to
+       another macro and samples every macro's DOUT and DONE before each
+       CLK rise (row bank_output_levels, tt in CI, the other corners by
+       ``make bank-corners``).
+     - yes
+   * - R7-2
+     - An idle macro is not quiet: its clock buffers, delay lines with
+       their gate capacitors and W latch toggle every cycle, and the shared
+       inputs drive its predecoders, row latches and write-column muxes.
+     - serious
+     - Budget of about 7 uW an idle macro, the bank held to the macro's
+       100 uW with each macro's share printed.
+     - Row bank_power at tt in CI, each macro's power from its own supply
+       sources.
+     - yes
+   * - R7-3
+     - A whole-bank run costs about 0.34 s a point, so a long program and an
+       operating point of four extracted macros would exceed the bank's 30
+       core-minutes in CI.
+     - serious
+     - At most 20 periods from the arrays' initial conditions at the
+       pattern deck's tolerances; the standby bench with the mixed pattern
+       alone.
+     - One timed bank run before its rows were fixed; the README's
+       per-bench table.
+     - yes
+   * - R7-4
+     - The macro model read its seed from the run's plusargs in every
+       instance, so the bank model's four macros drew the same cells.
+     - minor
+     - Each instance's seed is the run's seed XORed with its bank index
+       times an odd constant; index 0 keeps the run's seed.
+     - The bank model bench compares the four macros' miss maps, row
+       bank_logic.
+     - yes
+   * - R7-5
+     - The input window and the output hold were given differently by the
+       datasheet, the README and the flow's constraints.
+     - serious
+     - One setup and hold pair at CLK for each corner and one output hold,
+       read by the datasheet and the flow alike, with a measured CLK-to-DOUT
+       and CLK-to-DONE.
+     - Smoke runs at the window's edges and at ss_cold and ff, 0.95 V,
+       0 C, and the bank bench at the same two points, all outside CI.
+       The pairs and the output hold are kept in one file that the
+       controller's flow and the datasheet both read.
+     - yes
+   * - R7-6
+     - The model was silent when misused: unconnected supplies gave
+       unknown outputs with no message, WR without RD wrote stale read-out
+       into the half-selected cells, and a late ROW skipped the read.
+     - minor
+     - The model warns on an input outside the window, WR without RD, a
+       supply out of range or unconnected and WSEL not one-hot, and counts
+       each kind; a wrapper gives the macro's scalar pin names. The
+       supplies are real-valued ports, so an open VDD or VWWL_LOW reads as
+       0 V and is reported, while an open VSS cannot be told from a good
+       one.
+     - A logic-bench case for each kind, rows logic_model_warnings,
+       logic_warning_cases and bank_logic_model_warnings.
+     - yes

@@ -289,7 +289,8 @@ the extracted arrays.
 The limits are 0 errors, 1 to 4 write cycles, the forced retry in 2 write cycles, no output
 between 20 and 80% of VDD 1 ns before a CLK rise, and at most 100 uW at tt. The CLK-to-output figures
 are the latest change of any macro's DOUT or DONE after a CLK rise, up to the CLK fall that closes
-the latches, and the earliest change is how long the outputs keep the last cycle's values. In these
+the latches, and the earliest change is how long the outputs keep the last cycle's values. At ff, 0.95 V, 0 C the bank's
+outputs held 1.97 ns, 0.47 ns beyond the macro's output hold of 1.5 ns. In these
 runs ngspice could not evaluate the power window of the deck's measure lines,
 which were written with the period parameter that the control section does not take, so those runs
 gave no power and their rows stand unjudged there. Their power figures were measured again from each
