@@ -76,10 +76,11 @@ sim: build
 # ------------------------------------------------------------------------------
 # Crossings of the specification's ranges, outside CI
 # ------------------------------------------------------------------------------
-# About 400 core-minutes in all; each run keeps its own folder under
+# About 440 core-minutes in all; each run keeps its own folder under
 # build/crossings. A cosim_delay of 650 ps puts the controller's edges about
-# 0.8 ns after CLK at ff, 0.95 V, 0 C, the late end of the input window, and
-# 2.25 ns puts them at the slow corner's 2.4 ns bound at ss_cold.
+# 0.8 ns after CLK at ff, 0.95 V, 0 C, the late end of the input window,
+# 2.25 ns at the 2.4 ns bound of ss_cold and 1.63 ns at the 1.8 ns bound of
+# sf_cold.
 
 CROSSINGS := build/crossings
 CROSS     := signoff sim signoff/sram256.toml
@@ -90,7 +91,10 @@ crossings: build
 	$(CROSS) smoke --corner ff_hot --at vdd=0.86 --out $(CROSSINGS)/smoke_ff_hot_low
 	$(CROSS) smoke --corner ss_cold --at cosim_delay=1e-11 --out $(CROSSINGS)/smoke_ss_cold_window_early
 	$(CROSS) smoke --corner ss_cold --at cosim_delay=2.25e-9 --out $(CROSSINGS)/smoke_ss_cold_window_late
-	signoff sim crossings/passives.toml smoke --corner ss_cold_bcs,ff_hot_wcs --out $(CROSSINGS)/smoke_passives
+	$(CROSS) smoke --corner ss_cold --out $(CROSSINGS)/smoke_ss_cold
+	$(CROSS) smoke --corner sf_cold --out $(CROSSINGS)/smoke_sf_cold
+	$(CROSS) smoke --corner sf_cold --at cosim_delay=1.63e-9 --out $(CROSSINGS)/smoke_sf_cold_window_late
+	signoff sim crossings/passives.toml smoke --corner ss_cold_bcs,sf_cold_bcs,ff_hot_wcs --out $(CROSSINGS)/smoke_passives
 	$(CROSS) write_mc --corner sf_cold --samples 200 --out $(CROSSINGS)/write_mc_sf_cold
 	$(CROSS) halfselect_mc --corner fs_hot --samples 200 --out $(CROSSINGS)/halfselect_mc_fs_hot
 	$(CROSS) pattern --corner ss_cold,ff_hot,sf_cold,fs_hot --at vdd=0.81 --at period=40n \

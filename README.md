@@ -182,7 +182,7 @@ in the table below.
 |---|---:|---:|---:|---|
 | tt, ff_hot, fs_hot | -0.8 ns | 0.1 ns | 1.5 ns | budget of the cycle |
 | ss_cold | -2.4 ns | 0.1 ns | 1.5 ns | RE at ss_cold (3.98 ns) less the row decoder (0.99 ns) and 0.5 ns, rounded down |
-| sf_cold | -0.8 ns | 0.1 ns | 1.5 ns | budget of the cycle, since RE at sf_cold and 0 C was not measured |
+| sf_cold | -1.8 ns | 0.1 ns | 1.5 ns | RE at sf_cold (3.08 ns) less the row decoder (0.73 ns) and 0.5 ns, rounded down |
 
 The output hold is the fastest RE, 1.78 ns after CLK at ff, 0.95 V, 0 C (crossing run smoke_ff_cold),
 less 0.25 ns, rounded down to 0.1 ns. At the fastest point, with the controller's edges placed 0.79 ns
@@ -191,21 +191,26 @@ smoke_ff_cold_late, extracted array). With the controller's edges 2.39 ns after 
 rose 4.02 ns after CLK, 1.64 ns after the last input edge, and smoke passed with 0 errors over 4
 checked reads and the retry in 2 write cycles (crossing run smoke_ss_cold_window_late, extracted
 array, on the work tree of commit 9a7aa1e with the result sampling of Design failures, entry 22). With
-the edges 0.15 ns after CLK at ss_cold, smoke also passed (smoke_ss_cold_window_early).
+the edges 0.15 ns after CLK at ss_cold, smoke also passed (smoke_ss_cold_window_early). The sf_cold
+pair comes from smoke at sf_cold and at sf_cold with best-case wiring (RE 3.078 and 3.076 ns after
+CLK, crossing runs smoke_sf_cold and smoke_passives) and from the row decoder deck at sf_cold
+(0.731 ns, `make decoder-delay`, schematic), run on commit 5aaa5ce with the sf_cold_bcs corner added
+to the crossing corners.
 
 CLK to DOUT and CLK to DONE were measured on the smoke bench's waveforms, from the CLK rise to the last
 DOUT or DONE edge before the CLK fall (`sram_measure.post` with `--timing`). The runs were `signoff
 sim signoff/sram256.toml smoke --corner ss_cold` and `--corner ff_hot --at temp=0` on commit 06d638a
 with DOUT and DONE added to the smoke deck's saved nodes (runs smoke_ss_cold and smoke_ff_cold,
-extracted array, controller edges at the deck's cosim_delay of 200 ps). Their figures are given in the
-table below.
+extracted array, controller edges at the deck's cosim_delay of 200 ps), and the sf_cold row comes from
+the sf_cold run above. Their figures are given in the table below.
 
 | corner | RE after CLK | CLK to DOUT | CLK to DONE | first DOUT or DONE edge | last input edge |
 |---|---:|---:|---:|---:|---:|
 | ss_cold | 3.98 ns | 7.89 ns | 8.09 ns | 4.62 ns | 0.34 ns |
 | ff, 0.95 V, 0 C | 1.78 ns | 3.12 ns | 3.20 ns | 2.03 ns | 0.34 ns |
+| sf_cold | 3.08 ns | 5.78 ns | 6.00 ns | 3.54 ns | 0.36 ns |
 
-Both runs gave 0 errors over 4 checked reads and the retry in 2 write cycles. At ss_cold, DOUT and DONE
+Every run gave 0 errors over 4 checked reads and the retry in 2 write cycles. At ss_cold, DOUT and DONE
 settle 1.9 ns before the CLK fall that latches them. At the fastest point they hold 0.53 ns beyond the
 output hold.
 
@@ -443,15 +448,16 @@ The flow (`flow/run_flow.py`) takes the controller through the kit's stock OpenR
 clock with a 5% derate, at the kit's slow and fast Liberty corners, and judges the routed result one
 corner at a time. Its constraints read the pairs and the output hold of section 4 from
 `flow/macro_window.toml`. The kit's fast corner is held to the pair of ff_hot and its slow corner to
-that of ss_cold, clock tree included, and DOUT and DONE are taken as valid from the CLK fall and
-held for the output hold. Each macro-side output is loaded with the largest macro input, 21.5 fF on
-a WSEL pin at ff_hot (20.7 fF at ss_cold), the charge over an edge divided by VDD on the schematic
-macro in standby (`flow/macro_input_cap.sp`, run as `make input-cap` does at ff_hot and ss_cold on
-commit 06d638a with that deck added, 474 and 499 s of analysis). The row decoder's delay in the slow
-pair comes from `make decoder-delay` (schematic). In a `make flow` run on commit 06d638a with these
-constraints added, the routed controller had 190 cells and 3,262 um2 of cell area in a die of 14,676
-um2, with the outputs at 0.317 to 0.359 ns (fast) and at most 0.851 ns (slow), and the worst slack
-0.325 ns (slow) and 0.136 ns (fast), both hold. The flow takes about a minute.
+that of sf_cold, the tightest of the slow corners, clock tree included, and DOUT and DONE are taken
+as valid from the CLK fall and held for the output hold. Each macro-side output is loaded with the
+largest macro input, 21.5 fF on a WSEL pin at ff_hot (20.7 fF at ss_cold), the charge over an edge
+divided by VDD on the schematic macro in standby (`flow/macro_input_cap.sp`, run as `make input-cap`
+does at ff_hot and ss_cold on commit 06d638a with that deck added, 474 and 499 s of analysis). The
+row decoder's delay in the slow pair comes from `make decoder-delay` (schematic). In a `make flow`
+run on commit 06d638a with these constraints added, the routed controller had 190 cells and 3,262
+um2 of cell area in a die of 14,676 um2, with the outputs at 0.317 to 0.359 ns (fast) and at most
+0.851 ns (slow), and the worst slack 0.325 ns (slow) and 0.136 ns (fast), both hold. The flow takes
+about a minute.
 
 The bank's controller (`rtl/sram_ctrl.sv` with BANKS = 4) has a flow of its own, `make flow-bank`
 (design nickname sram_ctrl_bank, `flow/bank_config.mk`, into build/flow_bank). It holds the same pairs
