@@ -421,7 +421,7 @@ the table below.
 
 | counter | raised when |
 |---|---|
-| window_warnings | ROW, WSEL, DIN, RD, WR or FIRST changes outside the input window after a CLK rise (0.1 to 0.8 ns at tt, ff_hot and fs_hot, 0.1 to 2.4 ns at ss_cold and sf_cold, `model/sram256_window.svh`) |
+| window_warnings | ROW, WSEL, DIN, RD, WR or FIRST changes outside the input window after a CLK rise (0.1 to 0.8 ns at tt, ff_hot and fs_hot, 0.1 to 2.4 ns at ss_cold and 0.1 to 1.8 ns at sf_cold, `model/sram256_window.svh`, generated from `flow/macro_window.toml` by `model/make_window.py`) |
 | write_without_read_warnings | WR is high at RE rise and RD is not, so the half-selected cells would be written with a stale read-out |
 | select_warnings | WSEL is not one-hot at RE rise while RD or WR is high |
 | supply_warnings | VDD, VWWL_LOW or VSS leaves its range of section 4 or is not a number, once for each change of state |
