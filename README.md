@@ -490,10 +490,6 @@ Every part of the specification is built. `signoff/pending` holds one row, the C
 Of what is built, these were not done:
 
 - `make all` takes 334.4 core-minutes in CI, over the aim of 300 (section 6 and `signoff/pending`).
-- The model keeps its own input window (`model/sram256_window.svh`), 0.1 to 2.4 ns at ss_cold and
-  sf_cold, and does not read `flow/macro_window.toml`, whose pair at sf_cold is the cycle's budget of
-  0.8 ns, since RE at sf_cold and 0 C was not measured. At sf_cold the model therefore warns later
-  than the flow constrains.
 - The bank is not drawn beyond its four arrays: no bank layout, supply strap or wiring between the
   macros was drawn or extracted, and the bank benches take the macros' pins straight from ideal
   sources.
