@@ -195,7 +195,9 @@ the edges 0.15 ns after CLK at ss_cold, smoke also passed (smoke_ss_cold_window_
 pair comes from smoke at sf_cold and at sf_cold with best-case wiring (RE 3.078 and 3.076 ns after
 CLK, crossing runs smoke_sf_cold and smoke_passives) and from the row decoder deck at sf_cold
 (0.731 ns, `make decoder-delay`, schematic), run on commit 5aaa5ce with the sf_cold_bcs corner added
-to the crossing corners.
+to the crossing corners. With the controller's edges 1.77 ns after CLK at sf_cold, RE rose 3.13 ns
+after CLK, 1.37 ns after the last input edge, and smoke passed with 0 errors over 4 checked reads and
+the retry in 2 write cycles (crossing run smoke_sf_cold_window_late, extracted array, commit 5aaa5ce).
 
 CLK to DOUT and CLK to DONE were measured on the smoke bench's waveforms, from the CLK rise to the last
 DOUT or DONE edge before the CLK fall (`sram_measure.post` with `--timing`). The runs were `signoff
