@@ -63,8 +63,9 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built, and the CI run of commit 1584c6b ended SIGNOFF PASS on both configurations. The list holds
-one row of the project's own, the CI script's CPU, which is over its aim (section 6). Under the
+is built. In the CI script's run of commit 42a3ae9 the array and the bank ended SIGNOFF PASS, and the
+macro's run had not ended when this was written. The list holds two rows of the project's own, the CI
+script's CPU and the bank's share of it, which are over their aims (section 6). Under the
 planted model fault the model's largest write-cycle count was 5 at sf_cold in that run (row
 model_retry_write_cycles), under the planted driver fault the smoke bench read 1 error, and the
 planted logic fault gave 294 failures of the logic bench.
@@ -282,7 +283,8 @@ VDD and VWWL_LOW sources. The standby bench (`benches/bank_leakage.sp`) holds th
 mixed stored pattern at ff_hot. The rows are the project's own, in `signoff/sram1k.toml`. The bank's
 results are given in the table below. The figures come from `signoff sim` of the bank at tt and from
 `make bank-corners bank-ff-cold` at the other corners and at ff, 0.95 V and 0 C, one run a corner on
-the extracted arrays.
+the extracted arrays. The CI script's run of commit 42a3ae9 gave the same figures at tt (errors, write
+cycles, retry, levels and 76.68 uW), with SIGNOFF PASS on the bank's configuration.
 
 | corner | errors (reads) | most write cycles | forced retry, pulse | mid-level samples | select conflicts | bank power | CLK to DOUT, DONE | earliest output change |
 |---|---:|---:|---|---:|---:|---:|---|---:|
@@ -346,6 +348,14 @@ kit's own 6T cell of 6.19 um2 under memory rules). The array with its two tap ro
 its planted layout fault. The extracted wiring of a middle line is 10.1 fF on WBL, 12.2 fF on WBLB,
 8.5 fF on RBL, 25.1 fF on WWL and 16.5 fF on RWL, against the 10, 10, 10, 7 and 7 fF of the old
 estimates. The picture `doc/array_layout.png` is made by `layout/plot_array.py`.
+
+The CI script's run on a clean clone of commit 42a3ae9, with the macro's, the array's and the bank's
+sign-off side by side on this machine's 8 cores, had not finished when this was written (it was running the macro's planted faults after about 73
+minutes), so its totals are not given here. In it, the bank bench took 2,332 s of analysis and
+bank_leakage 212 s, 42.4 core-minutes against the bank's aim of 30 (on `signoff/pending`); the bank's
+Icarus bench and its planted fault took 15 s. The bank's rows run beside the macro's, so the bank adds
+about its own 40 minutes of one core to the wall time of a machine with cores to spare, and about 21
+minutes on two cores. The figures below are those of the CI script's earlier run.
 
 The CI script's run on a clean clone of commit 1584c6b, alone on this machine's 8 cores, took
 2,945 s of wall time in all. Its `make all` took 2,922 s of wall time and 334.4 core-minutes of CPU,
@@ -488,10 +498,11 @@ slack 0.446 ns (slow) and 0.186 ns (fast), both hold.
 
 ## 9. Not done yet
 
-Every part of the specification is built. `signoff/pending` holds one row, the CI script's CPU (section 6).
+Every part of the specification is built. `signoff/pending` holds two rows, the CI script's CPU and the bank's share of it (section 6).
 Of what is built, these were not done:
 
-- `make all` takes 334.4 core-minutes in CI, over the aim of 300 (section 6 and `signoff/pending`).
+- `make all` took 334.4 core-minutes in the CI run of commit 1584c6b, over the aim of 300, and the bank's runs 42.4, over their
+  aim of 30 (section 6 and `signoff/pending`).
 - The bank is not drawn beyond its four arrays: no bank layout, supply strap or wiring between the
   macros was drawn or extracted, and the bank benches take the macros' pins straight from ideal
   sources.
