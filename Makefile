@@ -68,7 +68,7 @@ test: lint-rtl ctrl-test
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: build
-	@mkdir -p $(SIGNOFF_LOGS)
+	@mkdir -p $(SIGNOFF_LOGS) && rm -f $(SIGNOFF_LOGS)/*.log $(SIGNOFF_LOGS)/*.status
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    ( signoff run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
