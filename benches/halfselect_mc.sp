@@ -9,8 +9,7 @@ halfselect_mc: one row written with all four write cycles, half-selected cells w
 
 .include ../cells/write_timer.spice
 .include ../cells/wwl_driver.spice
-.include ../cells/read_column.spice
-.include ../cells/write_column.spice
+.include ../cells/columns.spice
 .include ../cells/bitcell_wired.spice
 .include ../cells/gates.spice
 
@@ -50,39 +49,14 @@ XC13  wwl rwl wbl13 wblb13 rbl13 vdd 0 bitcell_wired
 XC14  wwl rwl wbl14 wblb14 rbl14 vdd 0 bitcell_wired
 XC15  wwl rwl wbl15 wblb15 rbl15 vdd 0 bitcell_wired
 
-* columns, word 1 selected, DIN = 0
-XRC0   rbl0 pre_b re rdata0 vdd 0 read_column
-XRC1   rbl1 pre_b re rdata1 vdd 0 read_column
-XRC2   rbl2 pre_b re rdata2 vdd 0 read_column
-XRC3   rbl3 pre_b re rdata3 vdd 0 read_column
-XRC4   rbl4 pre_b re rdata4 vdd 0 read_column
-XRC5   rbl5 pre_b re rdata5 vdd 0 read_column
-XRC6   rbl6 pre_b re rdata6 vdd 0 read_column
-XRC7   rbl7 pre_b re rdata7 vdd 0 read_column
-XRC8   rbl8 pre_b re rdata8 vdd 0 read_column
-XRC9   rbl9 pre_b re rdata9 vdd 0 read_column
-XRC10  rbl10 pre_b re rdata10 vdd 0 read_column
-XRC11  rbl11 pre_b re rdata11 vdd 0 read_column
-XRC12  rbl12 pre_b re rdata12 vdd 0 read_column
-XRC13  rbl13 pre_b re rdata13 vdd 0 read_column
-XRC14  rbl14 pre_b re rdata14 vdd 0 read_column
-XRC15  rbl15 pre_b re rdata15 vdd 0 read_column
-XWC0   rdata0 low low wdrv wbl0 wblb0 vdd 0 write_column
-XWC1   rdata1 low high wdrv wbl1 wblb1 vdd 0 write_column
-XWC2   rdata2 low low wdrv wbl2 wblb2 vdd 0 write_column
-XWC3   rdata3 low low wdrv wbl3 wblb3 vdd 0 write_column
-XWC4   rdata4 low low wdrv wbl4 wblb4 vdd 0 write_column
-XWC5   rdata5 low high wdrv wbl5 wblb5 vdd 0 write_column
-XWC6   rdata6 low low wdrv wbl6 wblb6 vdd 0 write_column
-XWC7   rdata7 low low wdrv wbl7 wblb7 vdd 0 write_column
-XWC8   rdata8 low low wdrv wbl8 wblb8 vdd 0 write_column
-XWC9   rdata9 low high wdrv wbl9 wblb9 vdd 0 write_column
-XWC10  rdata10 low low wdrv wbl10 wblb10 vdd 0 write_column
-XWC11  rdata11 low low wdrv wbl11 wblb11 vdd 0 write_column
-XWC12  rdata12 low low wdrv wbl12 wblb12 vdd 0 write_column
-XWC13  rdata13 low high wdrv wbl13 wblb13 vdd 0 write_column
-XWC14  rdata14 low low wdrv wbl14 wblb14 vdd 0 write_column
-XWC15  rdata15 low low wdrv wbl15 wblb15 vdd 0 write_column
+* column strip, word 1 selected, DIN = 0
+XCOLUMNS
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
++ low high low low low low low low pre_b re wdrv
++ rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
++ vdd 0 columns
 
 * the other 15 rows on each column, and the wire
 * Drawn array wiring with each coupling capacitor taken to ground, plus

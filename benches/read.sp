@@ -41,7 +41,7 @@ XPIND  done  0 cparasitic c=5f
 .tran 0.1n 70n
 
 .control
-save clk xdut.re xdut.rwl5 xdut.rwl6 dout0 dout1 dout2 dout3 xdut.xrcol0.so xdut.xrcol1.so xdut.xrcol2.so xdut.xrcol3.so xdut.xrcol4.so xdut.xrcol5.so xdut.xrcol6.so xdut.xrcol7.so xdut.xrcol8.so xdut.xrcol9.so xdut.xrcol10.so xdut.xrcol11.so xdut.xrcol12.so xdut.xrcol13.so xdut.xrcol14.so xdut.xrcol15.so
+save clk xdut.re xdut.rwl5 xdut.rwl6 dout0 dout1 dout2 dout3 xdut.xcolumns.xcol0_xread_so xdut.xcolumns.xcol1_xread_so xdut.xcolumns.xcol2_xread_so xdut.xcolumns.xcol3_xread_so xdut.xcolumns.xcol4_xread_so xdut.xcolumns.xcol5_xread_so xdut.xcolumns.xcol6_xread_so xdut.xcolumns.xcol7_xread_so xdut.xcolumns.xcol8_xread_so xdut.xcolumns.xcol9_xread_so xdut.xcolumns.xcol10_xread_so xdut.xcolumns.xcol11_xread_so xdut.xcolumns.xcol12_xread_so xdut.xcolumns.xcol13_xread_so xdut.xcolumns.xcol14_xread_so xdut.xcolumns.xcol15_xread_so
 run
 rusage time tranpoints
 set filetype=binary

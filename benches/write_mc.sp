@@ -11,7 +11,7 @@ write_mc: one cell written both ways with its real drivers and timer
 
 .include ../cells/write_timer.spice
 .include ../cells/wwl_driver.spice
-.include ../cells/write_column.spice
+.include ../cells/column.spice
 .include ../cells/bitcell_wired.spice
 
 VDD    vdd      0 {vdd}
@@ -29,11 +29,11 @@ RWR    wr_source    wr    1k
 RHIGH  vdd high 1k
 RLOW   0   low  1k
 
-* timer, one row driver and one column; the cell with its drawn storage-node wiring
+* timer, one row driver and one column tile; the cell with its drawn storage-node wiring
 XTIMER clk high wr first low re pre_b wdrv wen hi vdd 0 write_timer
 XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
-XCOL   low din high wdrv wbl wblb vdd 0 write_column
-XCELL  wwl low wbl wblb vdd vdd 0 bitcell_wired
+XCOL   rbl wbl wblb pre_b re high din wdrv rdata vdd 0 column
+XCELL  wwl low wbl wblb rbl vdd 0 bitcell_wired
 
 * the other 15 cells of the row and of the column, and their wire
 * Drawn array wiring with each coupling capacitor taken to ground, plus the
@@ -45,6 +45,8 @@ XLWWL  wwl  0 cparasitic c=31.3f
 XLWBL  wbl  0 cparasitic c=13.0f
 * 12.2 fF of wire, 15 access drains 3.0 fF
 XLWBLB wblb 0 cparasitic c=15.2f
+* 8.5 fF of wire, 15 read-access drains 3.8 fF
+XLRBL  rbl  0 cparasitic c=12.3f
 * the other 15 drivers and columns on the timer's outputs
 XLWEN  wen   0 cparasitic c=85f
 XLWDRV wdrv  0 cparasitic c=85f

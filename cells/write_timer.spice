@@ -55,9 +55,11 @@ XH6   WD1 WD2 VDD VSS inv wn=0.9u wp=1.8u
 XH7   WD2 WDRV VDD VSS inv wn=2.4u wp=4.8u
 
 * WEN start, after the bit lines have settled
-* L = 1 um on 0.8 x 0.8 um, the smallest load of the delay table; WEN rises
-* about 1.6 ns after CLK fall at tt (write_mc bench)
-XE1   CLKB E1 VDD VSS nstage length=1u capw=0.8u capl=0.8u
+* WDRV itself rises 1.2 ns after CLK fall at tt, through the latch and its
+* taper, and the write column's bit lines take up to 1.15 ns more at ss_cold
+* (column bench). L = 3 um on 0.8 x 0.8 um puts WEN rise 1.5 to 2.0 ns after
+* WDRV rise, 0.9 to 1.3 ns after the bit lines settle at every corner.
+XE1   CLKB E1 VDD VSS nstage length=3u capw=0.8u capl=0.8u
 XE2   E1 E1B VDD VSS inv
 
 * short pulse end, t_short after WEN start

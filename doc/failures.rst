@@ -749,3 +749,25 @@ traced. The bank now gives each macro's VDD and VWWL_LOW pins of their own,
 and the benches drive each from its own source to ground. The standby deck
 ran its first 60 ns in 200 points and 82 s that way, at the speed of the
 untapped deck.
+
+
+37. WEN rose before the bit lines settled
+-----------------------------------------
+
+The column tile's own bench (``signoff sim signoff/columns.toml column``,
+schematic tile, every corner) times the write bit lines from WDRV rise until
+both are within 10% of VDD of their new levels, against WEN rise. WEN rose
+0.35 to 0.45 ns after WDRV at every corner, before either line had settled,
+so the margin ran from -0.80 ns at ss_cold to 0.02 ns at ff_hot against the
+0.5 ns that the cycle budget asks for. The timer counted WEN's delay from CLK
+fall as if WDRV rose there, while WDRV rises about 1.2 ns after CLK fall at
+tt, through the W latch and the taper that drives 16 columns, and the WBL
+pull-up through two 1.2 um PMOS in series takes 1.15 ns to settle at
+ss_cold. The written cells never showed it, because the word line itself
+takes about a nanosecond to rise. The WEN start stage now has L = 3 um in
+place of 1 um. The margin is 0.89 to 1.28 ns at the five corners on the
+same bench, and WEN rises 1.5 to 2.0 ns after WDRV. A stage of L = 2 um
+gave 0.03 ns at ss_cold. The full VDD pulse, from WEN rise to CLK rise, is
+shorter by the same amount, 5.9 ns at ss_cold and 7.0 ns at tt on the
+column bench, where the cycle budget planned 8 ns. The retried writes of
+the smoke, pattern and model benches take this shorter pulse.

@@ -18,6 +18,7 @@ from .waves import WaveError, crossings, delay, levels_at, values_at
 from .blocks import (BlockError, halfselect, input_margin, output_timing, pulse_width, read_access, supply,
                      write_cycles)
 from .worst import WorstCaseError
+from .extracted import NetlistError, describe as describe_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 PROGRAMS = ROOT / "benches" / "cosim" / "programs"
@@ -63,6 +64,7 @@ def main(argv: list[str] | None = None) -> int:
     retry.add_argument("--timing", action="store_true", help=TIMING_HELP)
     commands.add_parser("bank", help="transactions, retried write and output levels of bank.raw")
     arguments = parser.parse_args(argv)
+    log_cells()
 
     if arguments.command == "bank":
         return bank_main()
@@ -153,6 +155,15 @@ def bank_main() -> int:
     return 0
 
 
+def log_cells() -> None:
+    """Name in the run log the drawn cells that the run simulated."""
+    netlist = Path(os.environ.get("SIGNOFF_DIR", ".")) / "cells.spice"
+    try:
+        print(describe_cells(netlist), file=sys.stderr)
+    except (OSError, NetlistError) as error:
+        print(f"cells of the run not read: {error}", file=sys.stderr)
+
+
 def run_folder() -> Path:
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -198,7 +209,8 @@ def block_figures(bench: str, raw) -> dict[str, float]:
     time = raw.time
     vdd = supply(raw)
     if bench == "read":
-        outputs = {f"column{c}": f"v(xdut.xrcol{c}.so)" for c in range(16)}
+        # sense outputs by their names in the strip's flat extraction
+        outputs = {f"column{c}": f"v(xdut.xcolumns.xcol{c}_xread_so)" for c in range(16)}
         column, worst, _ = read_access(time, raw, "v(xdut.rwl5)", outputs, vdd)
         # RE opens the DOUT and DONE latches, so its delay is also their hold
         re_delay = delay(time, raw["v(clk)"], raw["v(xdut.re)"], vdd / 2, 1, "rising", "rising")

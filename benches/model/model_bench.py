@@ -38,6 +38,7 @@ FORMS = ("first_rise", "first_fall", "later_rise", "later_fall")
 # late in the read phase to after the next CLK rise
 SEQUENCE = ("first_rise", "later_fall", "later_rise", "first_fall")
 PERIOD = 20e-9
+DRAWN_CELLS = ("array", "columns", "column")
 PHASE_LENGTH = 13.5e-9
 FORM_PARAMETERS = ".param first_pulse=1 to_one=1"
 
@@ -164,9 +165,12 @@ def macro_top() -> str:
 
 def run_macro(folder: Path, header: Path, netlist: Path) -> dict[str, float]:
     text = netlist.read_text(errors="replace")
-    signature = array_signature(text)
-    print(f"array simulated: {signature.kind}, {signature.devices} devices, "
-          f"{signature.capacitors} wiring capacitors, text hash {signature.digest}", flush=True)
+    # drawn cells: the array and the strip in the macro, the tile in the samples
+    signatures = {name: array_signature(text, name) for name in DRAWN_CELLS}
+    for name, signature in signatures.items():
+        print(f"{name} simulated: {signature.kind}, {signature.devices} devices, "
+              f"{signature.capacitors} wiring capacitors, text hash {signature.digest}", flush=True)
+    signature = signatures["array"]
 
     initial = []
     for row in range(16):
@@ -213,6 +217,8 @@ def run_macro(folder: Path, header: Path, netlist: Path) -> dict[str, float]:
         "array_devices": signature.devices,
         "array_capacitors": signature.capacitors,
         "array_hash": int(signature.digest[:8], 16),
+        "columns_layout": int(signatures["columns"].kind == "layout"),
+        "column_layout": int(signatures["column"].kind == "layout"),
     }
 
 

@@ -24,27 +24,36 @@ RDIN   din_source   din   1k
 RHIGH  vdd high 1k
 RLOW   0   low  1k
 
-* timer, one row driver and one column; the cell with its drawn storage-node wiring
+* timer, one row driver and one column tile; the cell with its drawn storage-node wiring
 XTIMER clk high high first low re pre_b wdrv wen hi vdd 0 write_timer
 XDRV   high wen hi wwl vdd vwwl_low 0 wwl_driver
-XCOL   low din high wdrv wbl wblb vdd 0 write_column
-XCELL  wwl low wbl wblb vdd vdd 0 bitcell_wired
+XCOL   rbl wbl wblb pre_b re high din wdrv rdata vdd 0 column
+XCELL  wwl low wbl wblb rbl vdd 0 bitcell_wired
 
 * the other 15 cells of the row and of the column, and their wire
 * Drawn array wiring with each coupling capacitor taken to ground, plus the
-* other cells' devices by charge at ss_cold, as in the write_mc bench.
+* other cells' devices by charge at ss_cold, as in the write_mc bench. The
+* drawn loads are plain capacitors at their nominal value at every corner,
+* as signoff writes the macro's extracted wiring, so the samples and the
+* macro run that they are compared with take one wire model.
 * 25.1 fF of wire, 30 access gates 6.2 fF
-XLWWL  wwl  0 cparasitic c=31.3f
+CLWWL  wwl  0 31.3f
 * 10.1 fF of wire, 15 access drains 2.9 fF
-XLWBL  wbl  0 cparasitic c=13.0f
+CLWBL  wbl  0 13.0f
 * 12.2 fF of wire, 15 access drains 3.0 fF
-XLWBLB wblb 0 cparasitic c=15.2f
-* the other 15 drivers and columns on the timer's outputs
+CLWBLB wblb 0 15.2f
+* 8.5 fF of wire, 15 read-access drains 3.8 fF
+CLRBL  rbl  0 12.3f
+
+* the other 15 tiles on the timer's outputs, from the strip's wiring
+CLWDRV wdrv  0 85f
+CLRE   re    0 60f
+CLPRE  pre_b 0 40f
+
+* the other 15 row drivers, estimated as in the macro top, where the row side
+* is not drawn
 XLWEN  wen   0 cparasitic c=85f
-XLWDRV wdrv  0 cparasitic c=85f
 XLHI   hi    0 cparasitic c=45f
-XLRE   re    0 cparasitic c=60f
-XLPRE  pre_b 0 cparasitic c=40f
 
 .ic v(xcell.q)={(1-to_one)*vdd} v(xcell.qb)={to_one*vdd}
 .ic v(xtimer.xh0.x)={vdd} v(xtimer.wl)=0

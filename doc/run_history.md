@@ -90,3 +90,26 @@ the same CPU in fewer points (entry 35), and their length and count are the lock
 largest step in halfselect_mc took 28% fewer points and 12% less CPU, but one of 200 samples stopped
 (entry 32).
 
+## 4. Input window and output timing
+
+The output hold is the fastest RE, 1.78 ns after CLK at ff, 0.95 V, 0 C (crossing run smoke_ff_cold),
+less 0.25 ns, rounded down to 0.1 ns. At the fastest point, with the controller's edges placed 0.79 ns
+after CLK, RE rose 1.79 ns after CLK, 1.01 ns after the last input edge, and smoke passed (crossing run
+smoke_ff_cold_late, extracted array). With the controller's edges 2.39 ns after CLK at ss_cold, RE
+rose 4.02 ns after CLK, 1.64 ns after the last input edge, and smoke passed with 0 errors over 4
+checked reads and the retry in 2 write cycles (crossing run smoke_ss_cold_window_late, extracted
+array, on the work tree of commit 9a7aa1e with the result sampling of Design failures, entry 22). With
+the edges 0.15 ns after CLK at ss_cold, smoke also passed (smoke_ss_cold_window_early). The sf_cold
+pair comes from smoke at sf_cold and at sf_cold with best-case wiring (RE 3.078 and 3.076 ns after
+CLK, crossing runs smoke_sf_cold and smoke_passives) and from the row decoder deck at sf_cold
+(0.731 ns, `make decoder-delay`, schematic), run on commit 5aaa5ce with the sf_cold_bcs corner added
+to the crossing corners. With the controller's edges 1.77 ns after CLK at sf_cold, RE rose 3.13 ns
+after CLK, 1.37 ns after the last input edge, and smoke passed with 0 errors over 4 checked reads and
+the retry in 2 write cycles (crossing run smoke_sf_cold_window_late, extracted array, commit 5aaa5ce).
+
+CLK to DOUT and CLK to DONE were measured on the smoke bench's waveforms, from the CLK rise to the last
+DOUT or DONE edge before the CLK fall (`sram_measure.post` with `--timing`). The runs were `signoff
+sim signoff/sram256.toml smoke --corner ss_cold` and `--corner ff_hot --at temp=0` on commit 06d638a
+with DOUT and DONE added to the smoke deck's saved nodes (runs smoke_ss_cold and smoke_ff_cold,
+extracted array, controller edges at the deck's cosim_delay of 200 ps), and the sf_cold row comes from
+the sf_cold run above. Every run gave 0 errors over 4 checked reads and the retry in 2 write cycles.
