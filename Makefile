@@ -14,7 +14,7 @@ include mk/model.mk
 include mk/march.mk
 include mk/bank.mk
 
-.PHONY: all setup build layout ic wired storage-wiring tables test signoff sim crossings clean
+.PHONY: all setup build layout column-plots ic wired storage-wiring tables test signoff sim crossings clean
 
 all: build signoff
 
@@ -24,9 +24,14 @@ all: build signoff
 
 build: cosim ic wired layout
 
-# array layout, never committed
+# array, column tile and column strip layouts, never committed
 layout:
 	$(PYTHON) layout/array.py --output build/layout/array.gds
+	$(PYTHON) layout/columns.py --output-dir build/layout
+
+# pictures of the column tile and of the array with the strip, committed
+column-plots:
+	$(PYTHON) layout/plot_columns.py --output-dir doc
 
 # array initial conditions, committed and rebuilt here to catch a stale copy
 ic:

@@ -513,7 +513,7 @@ def build():
     span = COLUMNS * WIDTH
     for k in range(4):
         for name, y in ((f"WSEL{k}", Y_WSEL[k]), (f"DIN{k}", Y_DIN[k])):
-            hwire(top, METAL3, -0.30, span + 0.30, y)
+            hwire(top, METAL3, -0.30, span + 0.30, y, ext=False)
             label(top, METAL3, name, -0.20, y)
     for column in range(COLUMNS):
         via2(top, track_x(column, X_CS), Y_WSEL[column % 4])
