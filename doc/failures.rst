@@ -749,3 +749,47 @@ traced. The bank now gives each macro's VDD and VWWL_LOW pins of their own,
 and the benches drive each from its own source to ground. The standby deck
 ran its first 60 ns in 200 points and 82 s that way, at the speed of the
 untapped deck.
+
+
+37. Wire ends and pad notches in the first column tile
+------------------------------------------------------
+
+The first column tile from ``layout/columns.py`` failed KLayout's M1.b 17
+times. Every wire was drawn half its width past both end points, so a wire
+that ended on a gate contact stood 0.02 um past the contact's Metal1 and came
+within 0.165 um of the next drain bar. Where a via's 0.29 um pad sat on a
+0.20 um wire less than 0.18 um from a taller pad of the same net, the steps
+between them left notches under 0.18 um. Drawing the wires only to their end
+points broke the outer corners of L-shaped joins instead (M1.a and M2.a).
+The wires keep the extension and stop short of a contact they end on, and a
+via pad near a pad of its own net is widened to cover both. The same run
+failed Cnt.c four times, as the first contact of each N+ tap stood 0.02 um
+inside its Activ. The tap contacts now start 0.20 um in.
+
+38. Area of isolated via pads in the column tile
+------------------------------------------------
+
+The same first run found 12 Metal1, 7 Metal2 and one Metal3 shapes of the
+tile under the minimum areas (0.09, 0.144 and 0.144 um2). Each
+was a via pad with no wire of its own, on a gate contact or on a single
+diffusion contact. These pads are now drawn longer, towards the side with
+the most room. The Metal3 pad on the WDRV gate contact of the driver row,
+which joined nothing, was replaced by a Via1 alone.
+
+39. Column faults seen in the tile alone or in the strip alone
+--------------------------------------------------------------
+
+The tile failed NW.c at its left edge, where the PMOS strip of the sense row
+began 0.27 um from the edge and the n-well stopped at the edge. Inside the
+strip a mirrored neighbour's well covers it, but the strip's two end tiles
+failed in the same place, so the sense row moved 0.04 um right. The strip
+failed M1.e 28 times, and the tile did not: the Metal1 VSS straps at the
+shared edge of two mirrored tiles join into one 0.40 um line, so the
+wide-line space of 0.22 um applies to the WDRV inverter's source bar, which
+ran 0.18 um from the strap for 1.2 um. The inverter moved 0.04 um right.
+When the gap of the LE inverter row grew by 0.20 um, the WDRV input contact,
+placed at a fixed height, came within 0.08 um of the VSS rail and its via
+stack above it, and the WDRV track within 0.17 um of the VSS track (M1.b,
+M2.b, M3.b and V2.b in the tile). The strip's WSEL0 track came within
+0.19 um of the VDD track (M3.b). The input contact now follows the
+rail, and the select tracks were moved down by 0.20 um.
