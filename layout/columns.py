@@ -241,7 +241,7 @@ def draw_column(cell):
     vwire(cell, m1, 2.51, n, y)
     rails["VSS"].append(y)
 
-    # read latch core: pass gate and keeper, no crossing between the strips
+    # latch pass gate and keeper, their gates in line on both strips
     r = row(cell, y, False, 0.15, 0.15)
     p, n = r["yc_p"], r["yc_n"]
     strip(cell, n, [("c", 0.90), (1.25, 0.13, 0.3), ("c", 1.73), (2.08, 0.13, 0.15),
@@ -257,7 +257,7 @@ def draw_column(cell):
     vwire(cell, m1, 2.56, r["lv_n"], p)
     via1(cell, 2.37, r["lv_n"])
     y_x = r["lv_n"]
-    # SO: Metal2 down from the sense row, Metal3 across to the NMOS end
+    # SO down on Metal2 from the sense row and across on Metal3
     vwire(cell, m2, 3.39, y_so, r["lv_p"])
     via1(cell, 3.39, r["lv_p"])
     vwire(cell, m1, 3.39, p, r["lv_p"])
@@ -269,7 +269,7 @@ def draw_column(cell):
     # LE, RDATA and LEB pads
     hwire(cell, m1, 0.62, 1.315, r["lv_p"])
     via1(cell, 0.62, r["lv_p"])
-    y_le = r["lv_p"]
+    y_le_pad = r["lv_p"]
     via1(cell, 1.86, r["lv_p"])
     pad(cell, m1, 1.755, 2.225, r["lv_p"] - 0.145, r["lv_p"] + 0.145)
     y_rdata = r["lv_p"]
@@ -302,13 +302,13 @@ def draw_column(cell):
     vwire(cell, m2, 2.975, y_leb, p)
     via1(cell, 2.975, p)
     pad(cell, m1, 2.87, 3.31, p - 0.145, p + 0.145)
-    vwire(cell, m2, 0.62, y_le, r["lv_n"])
+    vwire(cell, m2, 0.62, y_le_pad, r["lv_n"])
     via2(cell, 0.62, r["lv_n"])
     stack(cell, 2.795, r["lv_n"])
     pad(cell, m1, 2.69, 2.90, r["lv_n"] - 0.145, r["lv_n"] + 0.30)
     pad(cell, m2, 2.695, 2.895, r["lv_n"] - 0.60, r["lv_n"] + 0.145)
     track(cell, r["lv_n"])
-    y_re = r["lv_n"]
+    y_le = r["lv_n"]
     y_out = n - 0.10
     hwire(cell, m1, X_RDATA, 1.70, y_out)
     via1(cell, X_RDATA, y_out)
@@ -458,6 +458,9 @@ def draw_column(cell):
     y_vdd = y
 
     # rails, edge straps and the pins at the lower edge
+    # VSS rails stop short of the right edge and VDD rails of the left, so a
+    # Metal1 strap at each edge joins one supply, shared with the mirrored
+    # neighbour.
     for net, ys in rails.items():
         for y in ys:
             rail(cell, y, net)
@@ -473,7 +476,7 @@ def draw_column(cell):
     via1(cell, TRACKS["VDD"], rails["VDD"][0])
     vwire(cell, m2, TRACKS["VSS"], 0, rails["VSS"][0], ext=False)
     via1(cell, TRACKS["VSS"], rails["VSS"][0])
-    return dict(PRE_B=y_pre, LE=y_re, WDRV=y_wdrv, VDD=y_vdd, VSS=y_vss)
+    return dict(PRE_B=y_pre, LE=y_le, WDRV=y_wdrv, VDD=y_vdd, VSS=y_vss)
 
 
 # ------------------------------------------------------------------------------
