@@ -14,7 +14,7 @@ include mk/model.mk
 include mk/march.mk
 include mk/bank.mk
 
-.PHONY: all setup build layout column-plots ic wired storage-wiring tables test signoff sim crossings clean
+.PHONY: all setup build layout column-plots ic wired storage-wiring rail-loads tables test signoff sim crossings clean
 
 all: build signoff
 
@@ -52,6 +52,12 @@ wired:
 storage-wiring: layout
 	signoff extract signoff/array.toml array
 	$(PYTHON) sizing/storage_wiring.py
+
+# rail loads of the drawn column strip for the one-tile benches; run by hand
+# after a layout change, then carry the loads into the benches
+rail-loads: layout
+	signoff extract signoff/columns.toml columns
+	cd sizing && $(PYTHON) rail_loads.py
 
 # sizing tables, committed; about a minute on two cores
 tables:

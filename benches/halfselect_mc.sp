@@ -117,6 +117,10 @@ XLRWL  rwl  0 cparasitic c=16.5f
 * the other 15 drivers on the timer's outputs
 XLWEN  wen   0 cparasitic c=75f
 XLHI   hi    0 cparasitic c=45f
+* the runs from the timer to the column strip, as in the macro top
+XLWDRV wdrv  0 cparasitic c=3f
+XLRE   re    0 cparasitic c=5f
+XLPRE  pre_b 0 cparasitic c=3f
 
 .ic v(xc0.q)={0} v(xc0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)={0}

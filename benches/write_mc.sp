@@ -47,12 +47,14 @@ XLWBL  wbl  0 cparasitic c=13.0f
 XLWBLB wblb 0 cparasitic c=15.2f
 * 8.5 fF of wire, 15 read-access drains 3.8 fF
 XLRBL  rbl  0 cparasitic c=12.3f
-* the other 15 drivers and columns on the timer's outputs
+* the other 15 row drivers on the timer's outputs, estimated
 XLWEN  wen   0 cparasitic c=85f
-XLWDRV wdrv  0 cparasitic c=85f
 XLHI   hi    0 cparasitic c=45f
-XLRE   re    0 cparasitic c=60f
-XLPRE  pre_b 0 cparasitic c=40f
+* the other 15 tiles, from the extracted strip at ss_cold (rail_loads), and
+* the runs from the timer to the strip
+XLWDRV wdrv  0 cparasitic c=102f
+XLRE   re    0 cparasitic c=57f
+XLPRE  pre_b 0 cparasitic c=22f
 
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 

@@ -49,7 +49,7 @@ XH1   CLKI H1 VDD VSS nstage length=1u capw=1.1u capl=1.1u
 XH2   H1 H1B VDD VSS inv
 XH3   H1B H1T VDD VSS inv
 XH4   WL H1T WDN VDD VSS nand2
-* WDRV loads 16 write columns and the wire, about 85 fF, tapered as RE
+* WDRV loads the column strip, 106 fF at ss_cold (rail_loads), tapered as RE
 XH5   WDN WD1 VDD VSS inv wn=0.6u wp=1.2u
 XH6   WD1 WD2 VDD VSS inv wn=0.9u wp=1.8u
 XH7   WD2 WDRV VDD VSS inv wn=2.4u wp=4.8u

@@ -550,3 +550,98 @@ are listed in the table below.
      - A logic-bench case for each kind, rows logic_model_warnings,
        logic_warning_cases and bank_logic_model_warnings.
      - yes
+
+
+8. Findings on the bank as built and on the drawn periphery
+-----------------------------------------------------------
+
+The landed macro and bank were read with their runs, together with the plan
+for the periphery strips. The findings that bear on the column strip, and
+the two that bear on the row strip, are listed in the table below. The row
+strip is not drawn yet, so its two findings have no covering test in this
+tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 22 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - DR-27
+     - model_agreement at the slow corners compared two wire models. The
+       model's block samples loaded their lines with ``cparasitic``,
+       which follows the cap corner (1.1 at wcs), while signoff writes the
+       extracted wiring of the macro at its nominal value at every corner.
+       At sf_cold that made about half of the 14.5% against 15%.
+     - serious
+     - The samples' drawn loads are divided by the kit's cap corner factor,
+       so both sides take the nominal wiring. The extraction's nominal
+       capacitance at the slow and fast corners is an open item of the
+       tool, and the slow-corner read and smoke on the extracted macro with
+       every extracted wiring capacitor 10% heavier stand in for it
+       (``make heavy-wiring``, outside CI).
+     - Row model_agreement at every corner, before and after; the
+       heavy-wiring runs in ``doc/heavy_wiring.csv``.
+     - yes
+   * - DR-28
+     - A CS rail across 16 abutted column tiles would join WSEL0..3, so
+       every column would select its own read-out in a write, while each
+       tile's own LVS passes.
+     - blocking
+     - Four WSEL and four DIN tracks run along the column strip and tile c
+       taps WSEL[c mod 4] and DIN[c div 4]. The strip is a cell with a
+       16-tile schematic, so its LVS checks every tap.
+     - LVS of ``columns``, and the planted fault
+       ``strip_select_swapped``, which swaps the two indices and must fail
+       that LVS.
+     - yes
+   * - DR-29
+     - Lines that crossed a tile were ports of no cell: WBL and WBLB over a
+       read column placed first, RWL over the WWL driver.
+     - serious
+     - The column tile holds the read column above the write column, so
+       RBL, WBL and WBLB all enter at its upper edge. The row tile, which
+       holds the row's whole word-line drive, is for the row strip.
+     - LVS of ``column`` and ``columns``, and rows column_read,
+       column_write_settle, columns_far_read and columns_far_write_settle
+       on the loaded lines. The row tile: not drawn.
+     - column strip yes, row strip no
+   * - DR-30
+     - The planted driver fault would patch a schematic that the drawn row
+       strip replaces.
+     - blocking
+     - Patch the row tile's script with the schematic and rebuild, or move
+       the fault to a block that stays schematic.
+     - The fault's rerun in CI, once the row strip is drawn. The driver is
+       still a schematic, so ``weak_wwl_driver`` is still caught by smoke.
+     - no
+   * - DR-31
+     - A two-row tile would leave the mismatch and model benches on
+       schematic blocks.
+     - serious
+     - A pair's schematic is two instances of the single row, and the
+       benches take the pair. For the column tile, the benches that take
+       one column instantiate ``column`` and simulate its extraction.
+     - The model bench prints which drawn cells it simulated as layout,
+       and its rows model_drawn_strip and model_drawn_tile fail unless the
+       strip and the tile were extracted. Every bench's post step names
+       the extracted cells of its run in its log.
+     - column tile yes, row tile no
+   * - DR-32
+     - Control-wire loads counted twice: the macro top's 10 fF on RE,
+       PRE_B and WDRV stood for runs that the strip now draws, while the
+       one-tile benches' loads for the other tiles did not gain the drawn
+       rails.
+     - minor
+     - The macro top keeps the runs from the timer to the strip (RE 5 fF,
+       PRE_B and WDRV 3 fF) and drops the DIN and WSEL estimates. The
+       one-tile benches take the other 15 tiles from the extracted strip at
+       ss_cold: WDRV 99 fF, RE 52 fF and PRE_B 19 fF, plus the timer's
+       runs (``sizing/rail_loads.py``).
+     - The wire-load tables of ``doc/line_loads.rst``, with the extraction
+       each figure comes from.
+     - yes

@@ -809,9 +809,12 @@ tt, through the W latch and the taper that drives 16 columns, and the WBL
 pull-up through two 1.2 um PMOS in series takes 1.15 ns to settle at
 ss_cold. The written cells never showed it, because the word line itself
 takes about a nanosecond to rise. The WEN start stage now has L = 3 um in
-place of 1 um. The margin is 0.89 to 1.28 ns at the five corners on the
-same bench, and WEN rises 1.5 to 2.0 ns after WDRV. A stage of L = 2 um
-gave 0.03 ns at ss_cold. The full VDD pulse, from WEN rise to CLK rise, is
+place of 1 um, and WEN rises 1.5 to 2.0 ns after WDRV. On the schematic tile
+the margin became 0.89 to 1.28 ns at the five corners, where a stage of
+L = 2 um gave 0.03 ns at ss_cold. On the extracted tile, with the rail loads
+taken from the extracted strip, it is 0.65 ns at ss_cold and 0.90 to
+1.16 ns at the other corners, and 0.68 ns at ss_cold at the strip's far
+tile. The full VDD pulse, from WEN rise to CLK rise, is
 shorter by the same amount, 5.9 ns at ss_cold and 7.0 ns at tt on the
 column bench, where the cycle budget planned 8 ns. The retried writes of
 the smoke, pattern and model benches take this shorter pulse.

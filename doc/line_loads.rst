@@ -249,3 +249,64 @@ more sample wrote in the first cycle, and no sample took a third. The smallest
 Q - QB over 200 samples with mismatch is 1 mV below that of the earlier run
 without mismatch, so the two half-select figures do not compare like with
 like, and both leave the cells far from a flip.
+
+5. Column strip rails
+---------------------
+
+Once the column strip is drawn, WDRV, RE and PRE_B run along it as Metal3
+rails, and the benches that take one column tile (write_mc, the model's
+samples and the tile's own bench) load each rail with the other 15 tiles. The
+figures are made by ``python3 sizing/rail_loads.py``, which writes
+``sizing/tables/rail_loads.csv`` and needs ``build/extracted/columns.spice``
+from ``signoff extract signoff/columns.toml columns``.
+
+Each rail of the extracted strip is driven over the edge that it takes in a
+cycle (WDRV and RE from 0 to VDD, PRE_B from VDD to 0) with every other port
+at its standby level, and the charge drawn from its source, divided by the
+swing, is the strip's whole load: its wiring, the 16 tiles' gates and their
+Miller share. The other 15 tiles are 15/16 of it. The wiring column is the
+sum of the Magic wiring capacitors on the rail, with coupling counted in
+full. The figures at ss_cold (fF) are given in the table below. Over the five
+corners the strip's load ranges from 104.7 to 108.4 fF (WDRV), 55.8 to
+60.2 fF (RE) and 20.4 to 21.4 fF (PRE_B).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Wire
+     - Strip, charge
+     - One tile
+     - Other 15 tiles
+     - Bench load
+     - Old estimate
+   * - WDRV
+     - 34.8
+     - 105.6
+     - 6.6
+     - 99.0
+     - 102
+     - 85
+   * - RE
+     - 27.9
+     - 55.8
+     - 3.5
+     - 52.3
+     - 57
+     - 60
+   * - PRE_B
+     - 12.4
+     - 20.4
+     - 1.3
+     - 19.2
+     - 22
+     - 40
+
+The bench load adds the run from the timer to the strip that the macro top
+keeps as an estimate (WDRV and PRE_B 3 fF, RE 5 fF, which also reaches the
+row decoder). The macro top had carried 10 fF on each of the three across the
+macro and 5 fF on each DIN and WSEL line; the strip's extraction now holds
+those runs. write_mc and the tile's bench take the loads as ``cparasitic``,
+which follows the cap corner. The model's samples divide them by the kit's
+cap corner factor, so they stay at their nominal value as the macro's
+extracted wiring does.

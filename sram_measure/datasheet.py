@@ -25,9 +25,10 @@ SOURCES = ("model", "drawn", "RTL", "routed")
 NETLISTS = ("schematic", "layout", "configured")
 FLOW_BENCH = "flow"
 RUN_KEYS = ("name", "commit", "tree", "command", "machine", "date", "values")
-CONFIGS = ("sram256", "array")
+CONFIGS = ("sram256", "array", "columns")
 CELL_FIGURES = ("area_um2", "width_um", "height_um")
 AREA_ROW = "array_area"
+DRAWN_AREA_ROWS = {"column_area": "column tile", "columns_area": "column strip"}
 MARKERS = ("TIMING_TABLE", "TIMING_FIGURES", "CORNERS", "RUN", "ELECTRICAL", "WRITE_TIME",
            "HISTOGRAMS", "LAYOUT")
 PENDING_KEY = re.compile(r"[\w*.-]+(:[\w*.-]+(:[\w*./-]+)?)?")
@@ -619,7 +620,8 @@ def row_source(config: Config, row: Row, values: list[Value], detail: str) -> st
     if first in ("extracted", "schematic", "layout"):
         raise DatasheetError(f"run.toml gives the source of {config.name}.{row.name} as '{detail}', but its "
                              f"netlist is the run's own ({netlist})")
-    drawn = " and ".join(config.drawn)
+    drawn = " and ".join(config.drawn) if len(config.drawn) < 3 else \
+        ", ".join(config.drawn[:-1]) + " and " + config.drawn[-1]
     if netlist == "layout":
         label = f"extracted {drawn}" if drawn else "extracted"
     else:
@@ -896,6 +898,7 @@ class Sheet:
     histograms_path: str
     layout: str
     window: Window
+    core_layout: str | None = None
 
 
 def list_table(header: list[str], rows: list[list[str]], widths: list[int] | None = None) -> list[str]:
@@ -1074,9 +1077,23 @@ def layout_section(sheet: Sheet, numbers: dict[str, str]) -> list[str]:
     else:
         reason = pending_reason(owner.pending, owner.config.name, AREA_ROW)
         sentence = f"The area of the drawn array is pending ({reason})."
-    return [sentence, ""] + figure_block(
+    text = [sentence, ""] + figure_block(
         sheet.layout, "One bitcell and the 16 x 16 array, drawn by layout/plot_array.py from the layout "
                       "script itself.")
+    drawn = []
+    for row, label in DRAWN_AREA_ROWS.items():
+        holder = next((figures for figures in sheet.figures if figures.config.row(row)), None)
+        found = [value for value in holder.values if value.row == row] if holder else []
+        if found:
+            drawn.append(f"the {label} {with_unit(found[0].value, found[0].unit)} (row {row}, "
+                         f"{holder.sources[row]}, {found[0].run})")
+    if drawn:
+        text += ["", "The bounding box of " + " and of ".join(drawn) + "."]
+    if sheet.core_layout:
+        text += [""] + figure_block(
+            sheet.core_layout, "The drawn core, the array with the column strip abutting its lower tap row, "
+                               "drawn by layout/plot_columns.py from the two layout scripts.")
+    return text
 
 
 HEADER = """..
@@ -1137,7 +1154,14 @@ def load(inputs: Path, configs: list[Path], pending_path: Path, histograms: Path
                  write_time=read_write_time(inputs / "write_time.csv", corners),
                  histograms=read_histograms(histograms, corners),
                  histograms_path=_relative(histograms, ROOT),
-                 layout=os.path.relpath(layout.resolve(), inputs.resolve()), window=window)
+                 layout=os.path.relpath(layout.resolve(), inputs.resolve()), window=window,
+                 core_layout=_core_layout(layout, inputs))
+
+
+def _core_layout(layout: Path, inputs: Path) -> str | None:
+    """The core picture beside the array's, when the periphery strips are drawn."""
+    core = layout.parent / "core_layout.png"
+    return os.path.relpath(core.resolve(), inputs.resolve()) if core.is_file() else None
 
 
 def _relative(path: Path, root: Path) -> str:

@@ -40,22 +40,24 @@ XCELL  wwl low wbl wblb rbl vdd 0 bitcell_wired
 * the other 15 cells of the row and of the column, and their wire
 * Drawn array wiring with each coupling capacitor taken to ground, plus the
 * other cells' devices by charge at ss_cold, as in the write_mc bench. The
-* drawn loads are plain capacitors at their nominal value at every corner,
-* as signoff writes the macro's extracted wiring, so the samples and the
-* macro run that they are compared with take one wire model.
+* drawn loads are divided by the kit's cap corner factor, which cparasitic
+* multiplies them by, so they keep their nominal value at every corner as
+* signoff writes the macro's extracted wiring. The samples and the macro run
+* that they are compared with then take one wire model.
 * 25.1 fF of wire, 30 access gates 6.2 fF
-CLWWL  wwl  0 31.3f
+XLWWL  wwl   0 cparasitic c={31.3e-15/cap_cpara}
 * 10.1 fF of wire, 15 access drains 2.9 fF
-CLWBL  wbl  0 13.0f
+XLWBL  wbl   0 cparasitic c={13e-15/cap_cpara}
 * 12.2 fF of wire, 15 access drains 3.0 fF
-CLWBLB wblb 0 15.2f
+XLWBLB wblb  0 cparasitic c={15.2e-15/cap_cpara}
 * 8.5 fF of wire, 15 read-access drains 3.8 fF
-CLRBL  rbl  0 12.3f
+XLRBL  rbl   0 cparasitic c={12.3e-15/cap_cpara}
 
-* the other 15 tiles on the timer's outputs, from the strip's wiring
-CLWDRV wdrv  0 85f
-CLRE   re    0 60f
-CLPRE  pre_b 0 40f
+* the other 15 tiles on the timer's outputs, from the extracted strip at
+* ss_cold (rail_loads), and the runs from the timer to the strip
+XLWDRV wdrv  0 cparasitic c={102e-15/cap_cpara}
+XLRE   re    0 cparasitic c={57e-15/cap_cpara}
+XLPRE  pre_b 0 cparasitic c={22e-15/cap_cpara}
 
 * the other 15 row drivers, estimated as in the macro top, where the row side
 * is not drawn

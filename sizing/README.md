@@ -38,10 +38,13 @@ that give the command that made it and the meaning and unit of every column.
 | `write_margin_corners.csv` | `write_margin.py` | the same two figures for the drawn bitcell at five corners |
 | `sense_trip.csv`           | `sense_trip.py`   | read-column sense trip, keeper against the cell, read of 0  |
 | `storage_wiring.csv`       | `storage_wiring.py` | extracted wiring on Q and QB of the drawn cells            |
+| `line_loads.csv`           | `line_loads.py`   | word and bit line loads of the drawn array                 |
+| `rail_loads.csv`           | `rail_loads.py`   | WDRV, RE and PRE_B loads of the drawn column strip         |
 
 `line_loads.csv` and `storage_wiring.csv` are read from the drawn array's capacitance-only
-extraction, so `make tables` does not rebuild them: `make storage-wiring` extracts the array and
-writes the second. The cell's tables above are of the drawn cell without wiring. From
+extraction, and `rail_loads.csv` from the column strip's, so `make tables` does not rebuild them:
+`make storage-wiring` extracts the array and writes the second, and `make rail-loads` extracts the
+strip and writes the third (about three core-minutes). The cell's tables above are of the drawn cell without wiring. From
 `storage_wiring.csv`, `wired_cell.py` writes `cells/bitcell_wired.spice`, the drawn cell's devices
 with 0.450 fF from Q and 0.545 fF from QB to VSS and 0.072 fF from Q to QB, which the mismatch
 benches and the model's samples take; `make build` writes it again and fails on a stale copy.
