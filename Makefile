@@ -13,6 +13,7 @@ include mk/datasheet.mk
 include mk/model.mk
 include mk/march.mk
 include mk/bank.mk
+include mk/heavy_wiring.mk
 
 .PHONY: all setup build layout ic wired storage-wiring tables test signoff sim crossings clean
 
