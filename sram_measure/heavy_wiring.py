@@ -219,7 +219,11 @@ def read_figures(text: str, source: Path) -> dict[str, float]:
         try:
             value = parse_value(match.group(2))
         except WiringError:
-            continue
+            # nan and inf are no SPICE numbers, yet a figure printed so is a failed one
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
         if not math.isfinite(value):
             raise WiringError(f"{source}: {match.group(1)} is {match.group(2)}")
         figures[match.group(1)] = value
