@@ -43,10 +43,10 @@ WIRING = re.compile(r"cw\d+", re.IGNORECASE)
 INCLUDE = re.compile(r"\.inc(?:lude)?\s+(\"?)([^\s\"]+)\1", re.IGNORECASE)
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*")
 
-# log lines that void a run even when ngspice exits with 0
-FAILURES = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|no convergence|"
-                      r"gmin stepping failed|source stepping failed|measure.*failed|unknown subckt|"
-                      r"unknown model", re.IGNORECASE)
+# log lines that void a run even when ngspice exits with 0; a failed measure
+# prints an Error line and then its own line ending in "failed!"
+FAILURES = re.compile(r"\berror\b|timestep too small|singular matrix|aborted|no convergence|failed!|"
+                      r"unknown subckt|unknown model", re.IGNORECASE)
 
 
 class WiringError(RuntimeError):

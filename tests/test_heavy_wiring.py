@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from sram_measure.heavy_wiring import (Run, WiringError, copy_deck, parse_value, read_figures,
-                                       scale_wiring)
+from sram_measure.heavy_wiring import (Run, WiringError, check_log, command_line, copy_deck, parse_value,
+                                       read_figures, scale_wiring)
 
 CASES = Path(__file__).parent / "cases"
 DECK = (CASES / "heavy_wiring_cells.spice").read_text()
@@ -90,3 +90,37 @@ def test_figures_as_printed():
 def test_figure_that_is_not_finite_raises(value):
     with pytest.raises(WiringError):
         read_figures(f"errors = 0\naccess_ns = {value}\n", Path("post.log"))
+
+
+FINISHED_LOG = """Warning: redefinition of .subckt inv, ignored
+Note: Starting dynamic gmin stepping
+errors = 0
+Total analysis time (seconds) = 106.431
+"""
+
+
+def test_finished_log_passes(tmp_path):
+    (tmp_path / "run.log").write_text(FINISHED_LOG)
+    check_log(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 3.026e-06",
+                                  "Error: unknown subckt: xdut.xbad nosuchcell",
+                                  "run simulation(s) aborted",
+                                  " .meas tran access_ns when v(so)=0.43 rise=1 failed!"])
+def test_stopped_run_fails(tmp_path, line):
+    (tmp_path / "run.log").write_text(FINISHED_LOG.replace("errors = 0", line))
+    with pytest.raises(WiringError):
+        check_log(tmp_path / "run.log")
+
+
+def test_command_moves_to_heavy_folder(tmp_path):
+    nominal = tmp_path / "nominal"
+    nominal.mkdir()
+    (nominal / "run.log.cmd").write_text(f"cd {nominal} && stdbuf -oL ngspice -b {nominal}/run.sp\n")
+    run = Run("read", "ss_cold", nominal, tmp_path / "heavy")
+    heavy = run.heavy.resolve()
+    assert command_line(run) == f"cd {heavy} && stdbuf -oL ngspice -b {heavy}/run.sp"
+    (nominal / "run.log.cmd").write_text("ngspice -b run.sp\n")
+    with pytest.raises(WiringError):
+        command_line(run)

@@ -90,3 +90,31 @@ the same CPU in fewer points (entry 35), and their length and count are the lock
 largest step in halfselect_mc took 28% fewer points and 12% less CPU, but one of 200 samples stopped
 (entry 32).
 
+
+## 4. Slow corners with heavier drawn wiring
+
+Signoff writes the wiring capacitors of a drawn cell's Magic extraction at their nominal values at
+every corner, while the kit's cparasitic loads follow the corner's cap key (1.1 at wcs). The slow
+corners of the extracted macro therefore see nominal drawn wiring. `make heavy-wiring` stands in for
+them outside CI. It runs the read and smoke benches at ss_cold and sf_cold with `signoff sim`, then
+runs each of those decks again, by signoff's own command line, with every wiring capacitor of every
+extracted cell scaled by 1.1 (7,628 capacitors of the array in each deck). A deck with no such
+capacitor, a stopped run or a failed measure makes the target fail.
+
+The runs of commit 189c13f (extracted array, schematic periphery) give the figures in the table
+below. `doc/heavy_wiring.csv` holds every figure of the four benches with its row and verdict.
+
+| bench | corner | figure | nominal wiring | wiring x 1.1 | row and limit |
+|---|---|---|---:|---:|---|
+| read | ss_cold | read access | 1.471 ns | 1.543 ns | read_access, at most 10 ns |
+| read | sf_cold | read access | 1.029 ns | 1.080 ns | read_access (set at ss_cold), at most 10 ns |
+| smoke | ss_cold | errors, retried write's cycles, its plateau | 0, 2, 0.86 V | 0, 2, 0.86 V | rows set at tt: 0, 2, at least 0.84 V |
+| smoke | ss_cold | CLK to DOUT | 7.89 ns | 7.99 ns | none |
+| smoke | sf_cold | errors, retried write's cycles, its plateau | 0, 2, 0.86 V | 0, 2, 0.86 V | rows set at tt: 0, 2, at least 0.84 V |
+| smoke | sf_cold | CLK to DOUT | 5.78 ns | 5.85 ns | none |
+
+The heavier wiring slows the read by 4.8% at ss_cold and 5.0% at sf_cold and CLK to DOUT by about
+1.2%, and leaves the RE delay and the input margin unchanged. Every write of the smoke bench
+completes, the starved one by its VDD retry in the second cycle. The four reruns took 1,399 s of
+analysis against 1,282 s for the four nominal runs, and the whole target took 23 minutes of wall
+time on two cores (45.9 core-minutes of CPU, build included).
