@@ -8,10 +8,10 @@ HEAVY_CORNERS := ss_cold,sf_cold
 
 .PHONY: heavy-wiring
 
-# Outside CI, two cores. Signoff writes the drawn cells' extracted wiring at
-# its nominal value at every corner, so each slow-corner deck that signoff ran
-# is run again with every extracted wiring capacitor scaled by 1.1. Commit the
-# table with the runs' commit.
+# Outside CI, about 23 minutes on two cores. Signoff writes the drawn cells'
+# extracted wiring at its nominal value at every corner, so each slow-corner
+# deck that signoff ran is run again with every extracted wiring capacitor
+# scaled by 1.1. The table it writes is committed.
 heavy-wiring: build
 	signoff sim signoff/sram256.toml $(HEAVY_BENCHES) --corner $(HEAVY_CORNERS) -j 2 \
 	    --out $(HEAVY_RUNS)/nominal
