@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import pytest
 
 from sram_measure import datasheet_plots, datasheet_values
-from sram_measure.datasheet import (DatasheetError, Edge, Figures, electrical, limit_text, main,
+from sram_measure.datasheet import (CONFIGS, DatasheetError, Edge, Figures, electrical, limit_text, main,
                                     model_write_series, read_config, read_histograms, read_pending,
                                     read_run_values, read_runs, read_window, read_write_time, summary,
                                     window_figures)
@@ -394,7 +394,7 @@ def test_generator_fails_on_missing_input(tmp_path, capsys):
 
 
 def fake_run(root, verdict="OPEN", stale=False):
-    for name in ("sram256", "array"):
+    for name in CONFIGS:
         output = root / "build" / "signoff" / name
         (output / "spec").mkdir(parents=True)
         (output / "spec" / "values.csv").write_text(
@@ -424,7 +424,7 @@ def test_values_copied_with_sources_kept(tmp_path):
     run = runs.runs[0]
     assert len(runs.runs) == 1 and run.bench is None
     assert run.command == "make signoff" and run.verdicts["array"] == "SIGNOFF OPEN"
-    assert run.values == {"sram256": "sram256.values.csv", "array": "array.values.csv"}
+    assert run.values == {name: f"{name}.values.csv" for name in CONFIGS}
     assert runs.sources["sram256"]["access"] == "far cell of the array"
     assert (inputs / "array.values.csv").read_text().startswith("row,where")
 

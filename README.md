@@ -20,7 +20,10 @@ figures.
 
 ## 1. Block diagram
 
-The macro top `sram256` only wires the blocks below. The controller is not part of the macro.
+The macro top `sram256` only wires the blocks below. The controller is not part of the macro. The
+16 read and write columns are drawn as one column strip (`columns`) of 16 column tiles (`column`),
+whose schematics instantiate `read_column` and `write_column`, so those two files stay the source of
+the devices.
 
 ```
  bench clock ──► write_timer ──RE,PRE_B,WDRV,WEN,HI──────────────────────────────┐
@@ -29,8 +32,9 @@ The macro top `sram256` only wires the blocks below. The controller is not part 
   d_cosim)                 └──► wwl_driver x16 ──WWL[15:0]─►│  16 x 16 8T  │     │
    ▲  WSEL,DIN,RD,WR,FIRST              ▲ VDD / VWWL_LOW    └─┬──────┬─────┘     │
    │                                                  RBL[15:0]  WBL,WBLB[15:0]  │
-   │                                   read_column x16 ◄──┘      └── write_column x16
-   └──── DOUT[3:0], WRITE_DONE ◄── word_check ◄── RDATA[15:0] ────────► (write-back)
+   │                                       columns: 16 column tiles ◄──┘         ◄───┘
+   │                                       (read column above write column)
+   └──── DOUT[3:0], WRITE_DONE ◄── word_check ◄── RDATA[15:0] (write-back inside each tile)
 ```
 
 The blocks and their device counts are listed in the table below. Each is one file in `cells/`.
@@ -44,6 +48,8 @@ The blocks and their device counts are listed in the table below. Each is one fi
 | wwl_driver | 16 | 33 | row latch, VDD or VWWL_LOW pull-up chosen by HI, NMOS pull-down |
 | read_column | 16 | 15 | RBL precharge, high and low keepers, skewed sense, read latch |
 | write_column | 16 | 20 | CS ? DIN : RDATA, WBL and WBLB drivers released outside WDRV |
+| column | 16 | 35 | one read_column above one write_column; drawn |
+| columns | 1 | 560 | 16 column tiles, tile c on WSEL[c mod 4] and DIN[c div 4]; drawn, and simulated as its extraction in every macro bench |
 | word_check | 1 | 182 | word mux, XOR against DIN, DONE and DOUT latches |
 | write_timer | 1 | 102 | RE delay, precharge pulse, WDRV, WEN with t_short, HI |
 | sram256 | 1 | 3,628 | the macro |
@@ -330,6 +336,23 @@ kit's own 6T cell of 6.19 um2 under memory rules). The array with its two tap ro
 its planted layout fault. The extracted wiring of a middle line is 10.1 fF on WBL, 12.2 fF on WBLB,
 8.5 fF on RBL, 25.1 fF on WWL and 16.5 fF on RWL, against the 10, 10, 10, 7 and 7 fF of the old
 estimates. The picture `doc/array_layout.png` is made by `layout/plot_array.py`.
+
+`layout/columns.py` draws the column tile and places it 16 times as the column strip, below the
+array's lower tap row, with odd tiles mirrored as the array's columns are. The tile is 4.22 x 26.55 um
+(112.0 um2, against the 170 um2 planned), the read column above the write column in six rows of a PMOS
+and an NMOS strip, so RBL, WBL and WBLB enter at its upper edge on the array's Metal2 tracks and
+RDATA leaves at its lower edge. WSEL0..3, DIN0..3, PRE_B, RE, WDRV, VDD and VSS run along the strip on
+Metal3, and each tile taps WSEL[c mod 4] and DIN[c div 4]. The strip's bounding box is 1,808.6 um2
+(rows column_area and columns_area of `signoff run signoff/columns.toml`). The drawn core, the array
+with the strip abutting it, is 68.32 x 55.35 um (3,782 um2, the bounding box as placed by
+`layout/plot_columns.py`, which draws `doc/column_layout.png` and `doc/core_layout.png`). The row
+decoder, the WWL drivers, the timer and the word check are not drawn. `signoff run
+signoff/columns.toml` passes DRC (the abutted core also gave no marker in a KLayout run of the kit's
+deck outside signoff), LVS and extraction of the tile and of the strip, the tile's and the strip's
+own rows at every corner, and its planted fault, which swaps the two interleave indices of the select
+taps and fails the strip's LVS while every tile alone still matches. Its extraction gives 34.8 fF of
+wiring on WDRV, 27.9 fF on RE and 12.4 fF on PRE_B along the strip, and 1.6, 3.9 and 3.0 fF on RBL,
+WBL and WBLB inside a tile.
 
 The CI script's run on a clean clone of commit 42a3ae9, with the macro's, the array's and the bank's
 sign-off side by side on this machine's 8 cores, had not finished when this was written (it was running the macro's planted faults after about 73

@@ -124,20 +124,24 @@ runs each of those decks again, by signoff's own command line, with every wiring
 extracted cell scaled by 1.1 (7,628 capacitors of the array in each deck). A deck with no such
 capacitor, a stopped run or a failed measure makes the target fail.
 
-The runs of commit 189c13f (extracted array, schematic periphery) give the figures in the table
-below. `doc/heavy_wiring.csv` holds every figure of the four benches with its row and verdict.
+The target was run on the tree of commit 6e917b4, whose uncommitted changes touched only the README,
+the CI script and the open items, with the array and the column strip extracted and the other blocks
+schematic. Its figures are given in the table below, and `doc/heavy_wiring.csv` holds every figure of
+the four benches with its row and verdict.
 
 | bench | corner | figure | nominal wiring | wiring x 1.1 | row and limit |
 |---|---|---|---:|---:|---|
-| read | ss_cold | read access | 1.471 ns | 1.543 ns | read_access, at most 10 ns |
-| read | sf_cold | read access | 1.029 ns | 1.080 ns | read_access (set at ss_cold), at most 10 ns |
+| read | ss_cold | read access | 1.687 ns | 1.790 ns | read_access, at most 10 ns |
+| read | sf_cold | read access | 1.190 ns | 1.259 ns | read_access (set at ss_cold), at most 10 ns |
 | smoke | ss_cold | errors, retried write's cycles, its plateau | 0, 2, 0.86 V | 0, 2, 0.86 V | rows set at tt: 0, 2, at least 0.84 V |
-| smoke | ss_cold | CLK to DOUT | 7.89 ns | 7.99 ns | none |
+| smoke | ss_cold | CLK to DOUT, CLK to DONE | 8.67, 8.82 ns | 8.85, 8.98 ns | none |
 | smoke | sf_cold | errors, retried write's cycles, its plateau | 0, 2, 0.86 V | 0, 2, 0.86 V | rows set at tt: 0, 2, at least 0.84 V |
-| smoke | sf_cold | CLK to DOUT | 5.78 ns | 5.85 ns | none |
+| smoke | sf_cold | CLK to DOUT, CLK to DONE | 6.33, 6.50 ns | 6.45, 6.61 ns | none |
 
-The heavier wiring slows the read by 4.8% at ss_cold and 5.0% at sf_cold and CLK to DOUT by about
-1.2%, and leaves the RE delay and the input margin unchanged. Every write of the smoke bench
-completes, the starved one by its VDD retry in the second cycle. The four reruns took 1,399 s of
-analysis against 1,282 s for the four nominal runs, and the whole target took 23 minutes of wall
-time on two cores (45.9 core-minutes of CPU, build included).
+The heavier wiring slows the read by 6.1% at ss_cold and 5.9% at sf_cold and CLK to DOUT by about
+2%, and leaves the RE delay and the input margin within 0.2%. Every write of the smoke bench
+completes, the starved one by its VDD retry in the second cycle. Each deck had 9,768 extracted wiring
+capacitors scaled (7,628 of the array and 2,140 of the strip). An earlier run of the target on commit
+189c13f, with the array alone extracted, gave read access of 1.471 and 1.029 ns nominal and 1.543
+and 1.080 ns heavier, and the same smoke results. The target takes about 23 minutes of wall time on
+two cores (about 46 core-minutes of CPU in the earlier run, build included).
