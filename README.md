@@ -503,11 +503,25 @@ slack 0.446 ns (slow) and 0.186 ns (fast), both hold.
 
 ## 9. Not done yet
 
-Every part of the specification is built. `signoff/pending` holds two rows, the CI script's CPU and the bank's share of it (section 6).
+Every part of the specification is built. `signoff/pending` holds rows of the project's own: the CI
+script's CPU against its aim (section 6), the extraction's nominal wiring at the slow and fast
+corners, an open item of the sign-off tool with its stand-in (`make heavy-wiring`), and the margin of
+DOUT and DONE before the CLK fall at ss_cold against the cycle budget.
 Of what is built, these were not done:
 
-- `make all` took 334.4 core-minutes in the CI run of commit 1584c6b, over the aim of 300, and the bank's runs 42.4, over their
-  aim of 30 (section 6 and `signoff/pending`).
+- The row strip of the drawn periphery (the row decoder's row stage, the RWL drivers and the WWL
+  drivers on the array's row pitch) is not drawn, nor are the predecoders, the timer and the word
+  check. Their findings of the design review (DR-29 for RWL, DR-30 and DR-31) have no covering test
+  yet, and the planted driver fault still patches the schematic WWL driver.
+- At ss_cold DOUT and DONE settle 1.33 and 1.18 ns before the CLK fall that latches them, against
+  the cycle budget's 2 ns (`signoff/pending`). The slower read through the extracted strip took
+  about 0.8 ns of the margin. No row holds the budget, and the read path was not resized.
+- The full VDD pulse, from WEN rise to CLK rise, is 5.9 ns at ss_cold and 7.0 ns at tt on the
+  column bench since WEN waits for the bit lines to settle (Design failures, entry 40), against the
+  8 ns that the cycle budget planned.
+- The CLK to DOUT figures at ff, 0.95 V, 0 C and the input window's smoke runs (section 4) were made
+  before the column strip was drawn and were not made again. The ss_cold and sf_cold figures of the
+  smoke bench with the strip are in the run history (section 5).
 - The bank is not drawn beyond its four arrays: no bank layout, supply strap or wiring between the
   macros was drawn or extracted, and the bank benches take the macros' pins straight from ideal
   sources.
@@ -523,7 +537,8 @@ Of what is built, these were not done:
 - The excursion of the released write bit lines was measured in a smoke run. Standby straight after
   a write was not simulated; the leakage bench starts from its stored state and writes nothing.
 - The drawn array is judged without mismatch. The two mismatch benches use the schematic cell with
-  its drawn storage-node wiring and the extracted line loads.
+  its drawn storage-node wiring and the extracted line loads, with the extracted column tile
+  (write_mc) or column strip (halfselect_mc).
 - The stops of the extracted macro with 'timestep too small' came where a step spans a chain of
   switching gates (Design failures, entries 31 and 32), and ngspice did not recover from a failed
   step. That it cannot recover because a device loaded through OSDI is linearised at the failed
@@ -533,11 +548,7 @@ Of what is built, these were not done:
   tight truncation control of the smoke and power decks stopped at sf_cold as RE fell, with steps of
   16 to 54 ps, and that stop was not explained further. The smoke and power decks keep that control,
   run at tt only, and have not stopped there.
-- The model's nominal first-cycle write time, fitted on the cell with its drawn storage-node
-  wiring, reads 11.8 and 14.5% above the extracted macro's at ss_cold and sf_cold, against a limit of
-  15% (3.8, 1.7 and 2.8% at tt, ff_hot and fs_hot). The benches' wire loads follow the cap corner
-  and the extracted array's do not (Design failures, entry 14), which is the likely cause; it was not
-  checked by a run.
+@@MODEL_AGREEMENT@@
 - The pattern runs about 7.5 cycles past the end of its program at 50 MHz (at sf_cold the program
   finished at 1,810 ns of 1,960 ns), a margin for writes that take more cycles than the forced
   retry; it was kept.
