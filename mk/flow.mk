@@ -10,7 +10,7 @@ CHARACTERISE := flow/characterise.toml
 flow:
 	$(PYTHON) flow/run_flow.py
 
-# the 1-kbit bank's controller, BANKS = 4, into build/flow_bank
+# the same run as the bank_flow bench of the bank's signoff, BANKS = 4, into build/flow_bank
 flow-bank:
 	$(PYTHON) flow/run_flow.py --banks 4
 

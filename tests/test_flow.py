@@ -96,8 +96,15 @@ WINDOW = tomllib.loads((ROOT / "flow" / "macro_window.toml").read_text())
 
 
 def flow_rows(config):
-    return {spec["name"]: spec for spec in tomllib.loads((ROOT / config).read_text()).get("spec", [])
-            if spec["figure"].startswith("flow.arrival_")}
+    """Rows on the arrivals of a configuration's flow benches, by the figure's bare name."""
+    settings = tomllib.loads((ROOT / config).read_text())
+    benches = {bench["name"] for bench in settings.get("bench", []) if "flow/run_flow.py" in bench.get("command", "")}
+    rows = {}
+    for spec in settings.get("spec", []):
+        bench, _, figure = spec["figure"].partition(".")
+        if bench in benches and figure.startswith("arrival_"):
+            rows[spec["name"]] = spec | {"figure": figure}
+    return rows
 
 
 def test_macro_outputs_of_one_macro_and_of_the_bank():
@@ -115,11 +122,12 @@ def test_kit_liberty_from_the_window(tmp_path):
         run_flow.kit_liberty(tmp_path / "window.toml")
 
 
-@pytest.mark.parametrize("config", ["signoff/sram256.toml"])
+@pytest.mark.parametrize("config", ["signoff/sram256.toml", "signoff/sram1k.toml"])
 def test_flow_window_rows_hold_the_window_file_pair(config):
     pairs = {kit: WINDOW["corner"][corner["window"]] for kit, corner in WINDOW["flow"].items()}
     rows = flow_rows(config)
     assert rows, f"{config} has no flow window row"
+    assert len(rows) == 3, f"{config} has {len(rows)} flow window rows, not 3"
     for row in rows.values():
         kit = row["figure"].split("_")[1]
         if "min" in row:
