@@ -10,6 +10,11 @@ bank: every macro of the 1-kbit bank written and read back, then alternating in 
 
 .param period=20n
 .param cosim_delay=200p
+
+* power window, 13.5 to 19.5 periods, handed to .control as vectors
+.csparam power_from={13.5*period}
+.csparam power_to={19.5*period}
+
 .include ../cells/sram1k.spice
 .include bank_controller.inc
 .include bank_ic.inc
@@ -124,16 +129,15 @@ save clk m_req m_we m_addr0 m_addr1 m_addr2 m_addr3 m_addr4 m_addr5 m_addr6 m_ad
 run
 rusage time tranpoints
 
-* supply power of each macro while macro 3 alternates writes and reads, from
-* 13.5 to 19.5 periods written out, since .control takes no parameters
-meas tran vdd0_current avg i(vdd0) from=270n to=390n
-meas tran vdd1_current avg i(vdd1) from=270n to=390n
-meas tran vdd2_current avg i(vdd2) from=270n to=390n
-meas tran vdd3_current avg i(vdd3) from=270n to=390n
-meas tran vwl0_current avg i(vwl0) from=270n to=390n
-meas tran vwl1_current avg i(vwl1) from=270n to=390n
-meas tran vwl2_current avg i(vwl2) from=270n to=390n
-meas tran vwl3_current avg i(vwl3) from=270n to=390n
+* supply power of each macro while macro 3 alternates writes and reads
+meas tran vdd0_current avg i(vdd0) from=$&power_from to=$&power_to
+meas tran vdd1_current avg i(vdd1) from=$&power_from to=$&power_to
+meas tran vdd2_current avg i(vdd2) from=$&power_from to=$&power_to
+meas tran vdd3_current avg i(vdd3) from=$&power_from to=$&power_to
+meas tran vwl0_current avg i(vwl0) from=$&power_from to=$&power_to
+meas tran vwl1_current avg i(vwl1) from=$&power_from to=$&power_to
+meas tran vwl2_current avg i(vwl2) from=$&power_from to=$&power_to
+meas tran vwl3_current avg i(vwl3) from=$&power_from to=$&power_to
 let supply = vecmax(v(vdd))
 let rail = vecmax(v(vwwl_low0))
 let macro0_uw = -(vdd0_current * supply + vwl0_current * rail) * 1e6

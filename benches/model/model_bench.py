@@ -12,6 +12,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import resource
 import statistics
 import subprocess
@@ -37,9 +38,10 @@ FORMS = ("first_rise", "first_fall", "later_rise", "later_fall")
 # write phases of a sample run, one clock period apart, each 13.5 ns from
 # late in the read phase to after the next CLK rise
 SEQUENCE = ("first_rise", "later_fall", "later_rise", "first_fall")
-PERIOD = 20e-9
 PHASE_LENGTH = 13.5e-9
 FORM_PARAMETERS = ".param first_pulse=1 to_one=1"
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class BenchError(RuntimeError):
@@ -90,6 +92,76 @@ def compose(title_deck: Path, includes: list[Path], extra_before: str = "", extr
 
 
 # ------------------------------------------------------------------------------
+# Clock of the sample decks
+# ------------------------------------------------------------------------------
+
+def spice_value(text: str) -> float:
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)s?", text.strip().lower())
+    if not match:
+        raise BenchError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+def deck_parameters(lines: list[str]) -> dict[str, str]:
+    parameters = {}
+    for line in lines:
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+                parameters[name.lower()] = value
+    return parameters
+
+
+def deck_number(text: str, parameters: dict[str, str], deck: Path) -> float:
+    """A plain number, or a bare {name} of one of the deck's .param lines."""
+    match = re.fullmatch(r"\{\s*(\w+)\s*\}", text)
+    if match:
+        name = match.group(1).lower()
+        if name not in parameters:
+            raise BenchError(f"{deck.name}: {text} is no .param of the deck")
+        text = parameters[name]
+    return spice_value(text)
+
+
+def clock_period(deck: Path) -> float:
+    """Period of the deck's VCLK pulse, in seconds."""
+    lines = deck.read_text().splitlines()
+    sources = [line for line in lines if line.split() and line.split()[0].upper() == "VCLK"]
+    if len(sources) != 1:
+        raise BenchError(f"{deck.name} holds {len(sources)} VCLK lines, not one")
+    match = re.search(r"PULSE\s*\(([^)]*)\)", sources[0], re.IGNORECASE)
+    if not match or len(match.group(1).split()) != 7:
+        raise BenchError(f"{deck.name}: VCLK is not a PULSE of seven values: {sources[0].strip()}")
+    return deck_number(match.group(1).split()[6], deck_parameters(lines), deck)
+
+
+def transient_stop(deck: Path) -> float:
+    lines = deck.read_text().splitlines()
+    analyses = [line.split() for line in lines if line.lower().startswith(".tran")]
+    if len(analyses) != 1 or len(analyses[0]) < 3:
+        raise BenchError(f"{deck.name} holds no single .tran with a stop time")
+    return deck_number(analyses[0][2], deck_parameters(lines), deck)
+
+
+def sample_period(sample: Path = BENCH / "write_sample.sp", form: Path = BENCH / "write_form.sp") -> float:
+    """The sample deck's clock period, checked against the form deck's and
+    against the sample run's length."""
+    period = clock_period(sample)
+    form_period = clock_period(form)
+    if not math.isclose(period, form_period, rel_tol=1e-9):
+        raise BenchError(f"{sample.name} clocks every {period * 1e9:g} ns and {form.name} "
+                         f"every {form_period * 1e9:g} ns")
+    if PHASE_LENGTH > period:
+        raise BenchError(f"a write phase of {PHASE_LENGTH * 1e9:g} ns does not fit in "
+                         f"{sample.name}'s period of {period * 1e9:g} ns")
+    stop = transient_stop(sample)
+    last_end = (len(SEQUENCE) - 1) * period + PHASE_LENGTH
+    if stop < last_end * (1 - 1e-9):
+        raise BenchError(f"{sample.name} stops at {stop * 1e9:g} ns, before its last write phase ends "
+                         f"at {last_end * 1e9:g} ns")
+    return period
+
+
+# ------------------------------------------------------------------------------
 # Block samples
 # ------------------------------------------------------------------------------
 
@@ -109,7 +181,7 @@ def run_form(work: Path, header: Path, netlist: Path, form: str):
     return raw
 
 
-def run_samples(folder: Path, header: str, netlist: Path, count: int) -> dict[str, list]:
+def run_samples(folder: Path, header: str, netlist: Path, count: int, period: float) -> dict[str, list]:
     """Write time of each pulse form and direction, seeds 1 to count; NaN is a miss."""
     results = {form: [] for form in FORMS}
     widths = {form: [] for form in FORMS}
@@ -128,7 +200,7 @@ def run_samples(folder: Path, header: str, netlist: Path, count: int) -> dict[st
             rail_name = "v(vwwl_low)" if form.startswith("first") else "v(vdd)"
             rail = raw[rail_name][0]
             time, word_line, q, qb = phase(raw.time, [raw["v(wwl)"], raw["v(xcell.q)"], raw["v(xcell.qb)"]],
-                                           index * PERIOD, PHASE_LENGTH)
+                                           index * period, PHASE_LENGTH)
             alone = not starts_opposite(q, qb, to_one)
             if alone:
                 reruns += 1
@@ -274,10 +346,12 @@ def bench(samples: int) -> None:
     corner = settings["SIGNOFF_CORNER"]
 
     # block samples and fit
+    period = sample_period()
     start = child_cpu()
-    sampled = run_samples(folder / "samples", header.read_text(), netlist, samples)
+    sampled = run_samples(folder / "samples", header.read_text(), netlist, samples, period)
     sample_cpu = child_cpu() - start
     laws = {form: fit(sampled["times"][form]) for form in FORMS}
+    show("sample_period_ns", period * 1e9)
     show("samples", samples)
     for form, law in laws.items():
         show(f"{form}_samples", law.samples)

@@ -404,8 +404,10 @@ fixed-seed samples of the schematic cell with its drawn storage-node wiring (`ce
 its real driver, column and timer and the extracted line loads. A sample is one transient from one
 operating point that writes the cell four times, one clock period apart: a short pulse to 1, a VDD
 pulse to 0, a VDD pulse to 1 and a short pulse to 0. A sample that misses the short pulse to 1 has
-its next phase run again alone (`benches/model/write_form.sp`). The bench fits the table from the
-four write times of each sample. It then builds the whole macro from the sign-off netlist and the top's wiring alone and writes
+its next phase run again alone (`benches/model/write_form.sp`). The clock period that
+separates the phases is read from the VCLK pulse of `benches/model/write_sample.sp`, and the bench
+stops if `write_form.sp` clocks at another period or the sample's transient ends before its last phase.
+The bench fits the table from the four write times of each sample. It then builds the whole macro from the sign-off netlist and the top's wiring alone and writes
 one nominal cell, so the drawn array's extraction is simulated, and it prints which array it was
 (kind, device and wiring-capacitor counts, a hash of its text). At tt, the layout key gave array
 hash 40cd654a6fc9 with 7,628 wiring capacitors and a write time of 0.487 ns, and `--schematic` gave
@@ -472,12 +474,19 @@ um2 of cell area in a die of 14,676 um2, with the outputs at 0.317 to 0.359 ns (
 0.851 ns (slow), and the worst slack 0.325 ns (slow) and 0.136 ns (fast), both hold. The flow takes
 about a minute.
 
-The bank's controller (`rtl/sram_ctrl.sv` with BANKS = 4) has a flow of its own, `make flow-bank`
-(design nickname sram_ctrl_bank, `flow/bank_config.mk`, into build/flow_bank). It holds the same pairs
-and output hold, with ROW, WSEL, DIN and FIRST loaded by four macro inputs and each RD and WR by one.
-In a run on the same tree it routed with 0 violations, 269 cells and 4,658 um2 of cell area in a die of
-19,026 um2, with the outputs at 0.321 to 0.388 ns (fast) and at most 0.917 ns (slow), and the worst
-slack 0.446 ns (slow) and 0.186 ns (fast), both hold.
+The bank's controller (`rtl/sram_ctrl.sv` with BANKS = 4) has a flow of its own, the bench bank_flow
+of `signoff/sram1k.toml` (`flow/run_flow.py --banks 4`, also `make flow-bank`, design nickname
+sram_ctrl_bank, `flow/bank_config.mk`, into build/flow_bank). Its run folder is its own, so it runs
+beside the macro's flow. Each macro of the bank is an sram256 on the bank's CLK with no drawn wiring
+between the macros, so the controller holds the same pairs and output hold at each macro's pins, with
+ROW, WSEL, DIN and FIRST loaded by four macro inputs and each RD and WR by one. The rows
+bank_flow_routed, bank_flow_slack_slow, bank_flow_slack_fast and the three bank_flow_window rows take
+the macro's flow bounds, and `tests/test_flow.py` holds the window rows of both configurations to the
+pairs of `flow/macro_window.toml`. In `signoff sim signoff/sram1k.toml bank_flow` with the flow and RTL
+of commit 020a587, the bank's controller routed with 0 violations, 269 cells and 4,658 um2 of cell area
+in a die of 19,026 um2, with the outputs at 0.321 to 0.388 ns (fast) and at most 0.917 ns (slow), and
+the worst slack 0.446 ns (slow) and 0.186 ns (fast), both hold. Every row was met. The flow took 77 s
+and 101 s of CPU.
 
 ## 8. Layout of the repository
 
