@@ -749,3 +749,19 @@ traced. The bank now gives each macro's VDD and VWWL_LOW pins of their own,
 and the benches drive each from its own source to ground. The standby deck
 ran its first 60 ns in 200 points and 82 s that way, at the speed of the
 untapped deck.
+
+
+37. Bank power window that ended one point late
+-----------------------------------------------
+
+The bank deck's power measures took their window as written-out times,
+``from=270n to=390n``, because the ``.control`` block takes no ``.param``.
+The window now comes from the period through ``.csparam power_from`` and
+``power_to``. In ``signoff sim`` of the bank at tt, the deck as it was and
+the new deck ran the same 4,578 points with the same figures but for power:
+76.682 uW with the written-out window and 76.741 uW with the derived one.
+ngspice reads ``390n`` as a value a rounding step above the time point at
+the CLK rise of 19.5 periods, so the average ran on to the next point,
+10 ps later (the log shows ``to= 3.900100e-07``). The derived window ends
+on that point (``to= 3.900000e-07``), which is the window that the deck's
+note gives. The 76.68 uW of earlier runs was measured with the late end.

@@ -279,12 +279,16 @@ d_cosim for 20 periods at 50 MHz, from the arrays' initial conditions, at the pa
 tolerances. Its program writes every macro with a forced retry in macro 0, reads every macro back,
 reads macros 0 and 1 straight after a write to another macro, and alternates two writes and two reads
 in macro 3 from 13.5 to 19.5 periods, over which each macro's supply power is averaged from its own
-VDD and VWWL_LOW sources. The standby bench (`benches/bank_leakage.sp`) holds the four macros with the
+VDD and VWWL_LOW sources. The window follows the deck's period parameter (`.csparam power_from` and
+`power_to`). The standby bench (`benches/bank_leakage.sp`) holds the four macros with the
 mixed stored pattern at ff_hot. The rows are the project's own, in `signoff/sram1k.toml`. The bank's
 results are given in the table below. The figures come from `signoff sim` of the bank at tt and from
 `make bank-corners bank-ff-cold` at the other corners and at ff, 0.95 V and 0 C, one run a corner on
 the extracted arrays. The CI script's run of commit 42a3ae9 gave the same figures at tt (errors, write
-cycles, retry, levels and 76.68 uW), with SIGNOFF PASS on the bank's configuration.
+cycles, retry, levels and 76.68 uW), with SIGNOFF PASS on the bank's configuration. With the window
+derived from the period, the bank at tt gave 76.74 uW and the same other figures (`signoff sim` on the
+work tree of commit 2437288, 1,797 s of analysis). The written-out window had ended one point, 10 ps,
+after the CLK rise (Design failures, entry 37).
 
 | corner | errors (reads) | most write cycles | forced retry, pulse | mid-level samples | select conflicts | bank power | CLK to DOUT, DONE | earliest output change |
 |---|---:|---:|---|---:|---:|---:|---|---:|
