@@ -5,119 +5,119 @@
 //   python3 model/make_table.py build/model/tt build/model/ss_cold build/model/ff_hot build/model/sf_cold build/model/fs_hot
 // Fitted by the model bench (block samples with mismatch, and the nominal
 // write of the extracted macro for the RE and WEN delays), from the logs:
-//     tt       build/model/tt/spec/model/tt/command.log
-//     ss_cold  build/model/ss_cold/spec/model/ss_cold/command.log
-//     ff_hot   build/model/ff_hot/spec/model/ff_hot/command.log
-//     sf_cold  build/model/sf_cold/spec/model/sf_cold/command.log
-//     fs_hot   build/model/fs_hot/spec/model/fs_hot/command.log
+//     tt       build/model/tt/command.log
+//     ss_cold  build/model/ss_cold/command.log
+//     ff_hot   build/model/ff_hot/command.log
+//     sf_cold  build/model/sf_cold/command.log
+//     fs_hot   build/model/fs_hot/command.log
 
 task automatic load_corner(input string name, output bit found);
   found = 1'b1;
   if (name == "tt") begin
-    re_delay_ns          = 2.753;
-    wen_delay_ns         = 2.11;
-    t_short_ns           = 3.036;
-    full_pulse_ns        = 9.174;
+    re_delay_ns          = 2.835;
+    wen_delay_ns         = 3.492;
+    t_short_ns           = 3.051;
+    full_pulse_ns        = 7.865;
     first_rise_samples   = 150;
     first_rise_misses    = 0;
-    first_rise_median_ns = 0.5056;
-    first_rise_sigma     = 0.1136;
+    first_rise_median_ns = 0.5062;
+    first_rise_sigma     = 0.1156;
     first_fall_samples   = 150;
     first_fall_misses    = 0;
-    first_fall_median_ns = 0.4763;
-    first_fall_sigma     = 0.1059;
+    first_fall_median_ns = 0.4705;
+    first_fall_sigma     = 0.1003;
     later_rise_samples   = 150;
     later_rise_misses    = 0;
-    later_rise_median_ns = 0.3039;
-    later_rise_sigma     = 0.06728;
+    later_rise_median_ns = 0.3036;
+    later_rise_sigma     = 0.06802;
     later_fall_samples   = 150;
     later_fall_misses    = 0;
-    later_fall_median_ns = 0.2894;
-    later_fall_sigma     = 0.06373;
+    later_fall_median_ns = 0.2872;
+    later_fall_sigma     = 0.06361;
   end else if (name == "ss_cold") begin
-    re_delay_ns          = 4.05;
-    wen_delay_ns         = 3.354;
-    t_short_ns           = 4.225;
-    full_pulse_ns        = 8.901;
+    re_delay_ns          = 4.192;
+    wen_delay_ns         = 5.151;
+    t_short_ns           = 4.242;
+    full_pulse_ns        = 7.254;
     first_rise_samples   = 150;
-    first_rise_misses    = 4;
-    first_rise_median_ns = 1.728;
-    first_rise_sigma     = 0.2493;
+    first_rise_misses    = 6;
+    first_rise_median_ns = 1.651;
+    first_rise_sigma     = 0.2376;
     first_fall_samples   = 150;
-    first_fall_misses    = 3;
-    first_fall_median_ns = 1.659;
-    first_fall_sigma     = 0.251;
+    first_fall_misses    = 2;
+    first_fall_median_ns = 1.546;
+    first_fall_sigma     = 0.228;
     later_rise_samples   = 150;
     later_rise_misses    = 0;
-    later_rise_median_ns = 0.6049;
-    later_rise_sigma     = 0.08035;
+    later_rise_median_ns = 0.5741;
+    later_rise_sigma     = 0.08243;
     later_fall_samples   = 150;
     later_fall_misses    = 0;
-    later_fall_median_ns = 0.5782;
-    later_fall_sigma     = 0.07805;
+    later_fall_median_ns = 0.5436;
+    later_fall_sigma     = 0.07526;
   end else if (name == "ff_hot") begin
-    re_delay_ns          = 2.056;
-    wen_delay_ns         = 1.472;
-    t_short_ns           = 2.436;
-    full_pulse_ns        = 9.342;
+    re_delay_ns          = 2.1;
+    wen_delay_ns         = 2.621;
+    t_short_ns           = 2.475;
+    full_pulse_ns        = 8.245;
     first_rise_samples   = 150;
     first_rise_misses    = 0;
-    first_rise_median_ns = 0.221;
-    first_rise_sigma     = 0.07213;
+    first_rise_median_ns = 0.2282;
+    first_rise_sigma     = 0.07395;
     first_fall_samples   = 150;
     first_fall_misses    = 0;
-    first_fall_median_ns = 0.2065;
-    first_fall_sigma     = 0.06952;
+    first_fall_median_ns = 0.2129;
+    first_fall_sigma     = 0.0665;
     later_rise_samples   = 150;
     later_rise_misses    = 0;
-    later_rise_median_ns = 0.1671;
-    later_rise_sigma     = 0.05459;
+    later_rise_median_ns = 0.1721;
+    later_rise_sigma     = 0.0572;
     later_fall_samples   = 150;
     later_fall_misses    = 0;
-    later_fall_median_ns = 0.1581;
-    later_fall_sigma     = 0.05438;
+    later_fall_median_ns = 0.1625;
+    later_fall_sigma     = 0.05332;
   end else if (name == "sf_cold") begin
-    re_delay_ns          = 3.158;
-    wen_delay_ns         = 2.376;
-    t_short_ns           = 3.473;
-    full_pulse_ns        = 9.246;
+    re_delay_ns          = 3.27;
+    wen_delay_ns         = 3.796;
+    t_short_ns           = 3.476;
+    full_pulse_ns        = 7.902;
     first_rise_samples   = 150;
-    first_rise_misses    = 4;
-    first_rise_median_ns = 1.091;
-    first_rise_sigma     = 0.3108;
+    first_rise_misses    = 6;
+    first_rise_median_ns = 1.048;
+    first_rise_sigma     = 0.2931;
     first_fall_samples   = 150;
-    first_fall_misses    = 3;
-    first_fall_median_ns = 1.039;
-    first_fall_sigma     = 0.3174;
+    first_fall_misses    = 2;
+    first_fall_median_ns = 0.972;
+    first_fall_sigma     = 0.2879;
     later_rise_samples   = 150;
     later_rise_misses    = 0;
-    later_rise_median_ns = 0.4159;
-    later_rise_sigma     = 0.08011;
+    later_rise_median_ns = 0.397;
+    later_rise_sigma     = 0.08363;
     later_fall_samples   = 150;
     later_fall_misses    = 0;
-    later_fall_median_ns = 0.3974;
-    later_fall_sigma     = 0.07766;
+    later_fall_median_ns = 0.3751;
+    later_fall_sigma     = 0.07708;
   end else if (name == "fs_hot") begin
-    re_delay_ns          = 2.577;
-    wen_delay_ns         = 1.936;
-    t_short_ns           = 2.961;
-    full_pulse_ns        = 9.111;
+    re_delay_ns          = 2.635;
+    wen_delay_ns         = 3.349;
+    t_short_ns           = 2.994;
+    full_pulse_ns        = 7.754;
     first_rise_samples   = 150;
     first_rise_misses    = 0;
-    first_rise_median_ns = 0.301;
-    first_rise_sigma     = 0.07531;
+    first_rise_median_ns = 0.3147;
+    first_rise_sigma     = 0.07752;
     first_fall_samples   = 150;
     first_fall_misses    = 0;
-    first_fall_median_ns = 0.2826;
-    first_fall_sigma     = 0.07279;
+    first_fall_median_ns = 0.293;
+    first_fall_sigma     = 0.0686;
     later_rise_samples   = 150;
     later_rise_misses    = 0;
-    later_rise_median_ns = 0.2165;
-    later_rise_sigma     = 0.06436;
+    later_rise_median_ns = 0.2268;
+    later_rise_sigma     = 0.06768;
     later_fall_samples   = 150;
     later_fall_misses    = 0;
-    later_fall_median_ns = 0.2034;
-    later_fall_sigma     = 0.0616;
+    later_fall_median_ns = 0.2114;
+    later_fall_sigma     = 0.06603;
   end else begin
     found = 1'b0;
   end

@@ -116,8 +116,10 @@ def read_config(path: Path, root: Path) -> Config:
         raise DatasheetError(f"{path} and its limits file give no corner")
     benches = {bench["name"] for bench in limits.get("bench", []) + own.get("bench", [])}
     names = [corner.name for corner in corners]
-    rows = [_row(entry, path, names, benches, own=False) for entry in limits.get("spec", [])]
-    rows += [_row(entry, path, names, benches, own=True) for entry in own.get("spec", [])]
+    # a bench may share a cell's name, and only the cell prints an area
+    cells = set(own.get("library", {}).get("cells", [])) | {cell["name"] for cell in own.get("cell", [])}
+    rows = [_row(entry, path, names, benches - cells, own=False) for entry in limits.get("spec", [])]
+    rows += [_row(entry, path, names, benches - cells, own=True) for entry in own.get("spec", [])]
     if not rows:
         raise DatasheetError(f"{path} and its limits file give no row")
     seen = set()

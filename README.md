@@ -104,57 +104,70 @@ signoff sim signoff/sram256.toml write_mc --corner ss_cold --samples 0
 
 ## 3. Results
 
-The array is drawn (section 6), and every macro bench simulates its capacitance-only extraction in
-place of the schematic array. The other blocks, and the cell of the two mismatch benches, are
-schematics; the mismatch benches use the schematic cell with its drawn storage-node wiring and load
-each line as the drawn array does. Unless the table says otherwise, each figure comes from the CI
-script's run on a clean clone of commit 1584c6b on this machine (`signoff run
-signoff/sram256.toml`, 8 cores), which ended SIGNOFF PASS with no open item, every planted fault
-caught. The retried pulse's figure is the mean of WWL from 3 ns after WEN rise to 1 ns before the
-next CLK rise, inside the pulse; the earlier runs gave its peak. The results are given in the table
-below.
+The array and the column strip are drawn (section 6), and every macro bench simulates their
+capacitance-only extractions in place of their schematics. write_mc and the model's samples take the
+extracted column tile, halfselect_mc the extracted strip. The row decoder, the WWL drivers, the timer
+and the word check are schematics, and so is the cell of the two mismatch benches, which carries its
+drawn storage-node wiring, with each line loaded as the drawn array loads it. Unless the table says
+otherwise, each figure comes from the sign-off run of commit dcb2eeb on this machine (`make build`,
+then `signoff run` of `signoff/sram256.toml`, `signoff/array.toml` and `signoff/columns.toml` side by
+side on 8 cores), which ended SIGNOFF PASS on all three with every planted fault caught. The figures
+of the earlier CI run of commit 1584c6b, before the strip was drawn, are given beside them where they
+moved. The retried pulse's figure is the mean of WWL from 3 ns after WEN rise to 1 ns before the next
+CLK rise. The results are given in the table below.
+
+| row | limit | figure | corner | earlier, 1584c6b |
+|---|---|---|---|---|
+| function_typical (smoke.errors) | 0 | 0 | tt | 0 |
+| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.900 V | tt | same |
+| read_access | <= 10 ns | 1.69 ns (RE 4.20 ns after CLK) | ss_cold | 1.47 ns (RE 4.05 ns) |
+| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | all five | same |
+| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.900, 0.860, 0.950, 0.860, 0.950 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | same |
+| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.810 V | tt | same |
+| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | same |
+| first_cycle_yield (stretch) | >= 0.9 | 0.95 | ss_cold | 0.955 |
+| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.940 V | ff_hot | same |
+| standby_leakage | <= 2 uA | 0.996 uA | ff_hot | 0.997 uA |
+| standby_typical (stretch, project) | <= 2 uA | 0.0136 uA | tt | not run |
+| active_power | <= 100 uW | 63.5 uW | tt | 53.5 uW |
+| array_area (stretch) | reported | 1,967.6 um2 | | same |
+| far_read_access_wire_cap (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | same |
+| column_read, column_write_settle (strip configuration, project) | <= 3 ns, >= 0.5 ns | 0.67 to 2.46 ns, 0.65 to 1.16 ns | all five | not built |
+| columns_far_read, columns_far_write_settle (strip configuration, project) | <= 3 ns, >= 0.5 ns | 0.68 to 2.49 ns, 0.68 to 1.13 ns | all five | not built |
+| column_area, columns_area (stretch, project) | reported | 112.0 um2, 1,808.6 um2 | | not built |
+
+The read is slower and the power higher with the strip drawn: its extraction adds the wiring of the
+read and write bit lines inside each tile, of RDATA to the word check and of the rails along the
+strip, and its devices carry their drawn junction areas. The slowest read of the strip's rows, 2.49 ns
+from RWL rise to RDATA at ss_cold, is within the cycle's 3 ns budget for the read access. In the
+write_mc samples at ss_cold, the first-cycle write time ran from 1.44 to 4.10 ns and t_short from 4.17
+to 5.10 ns.
+
+The model, logic and flow rows come from the same run. The model's corner table was written again
+from that run's model-bench logs (`make model-table`), after the run, so its logic bench ran against
+the table of the earlier run. They are given in the table below.
 
 | row | limit | figure | corner | source |
 |---|---|---|---|---|
-| function_typical (smoke.errors) | 0 | 0 | tt | extracted array |
-| retry_typical, retry_typical_vdd_pulse | 2, >= 0.84 V | 2, 0.900 V | tt | extracted array |
-| read_access | <= 10 ns | 1.47 ns (RE 4.05 ns after CLK) | ss_cold | extracted array |
-| pattern_readback, pattern_write_cycles | 0, 1 to 4 | 0, 2 | all five | extracted array |
-| retry_pattern, retry_pattern_vdd_pulse | 2, >= 0.84 V | 2; 0.900, 0.860, 0.950, 0.860, 0.950 V | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted array |
-| pattern_low_supply (stretch, 0.81 V, 25 MHz) | 0 | 0, retried pulse 0.810 V | tt | extracted array |
-| write_mismatch (200 samples) | 1 to 4 | 1 to 2 | ss_cold | schematic cell, extracted line loads |
-| first_cycle_yield (stretch) | >= 0.9 | 0.955 | ss_cold | same run |
-| halfselect_mismatch (200 samples) | 0 flips | 0 flips, smallest Q - QB 0.940 V | ff_hot | schematic cell, extracted line loads |
-| standby_leakage | <= 2 uA | 0.997 uA | ff_hot | extracted array |
-| active_power | <= 100 uW | 53.5 uW | tt | extracted array |
-| array_area (stretch) | reported | 1,967.6 um2 | | drawn array |
-| far_read_access_wire_cap (array configuration) | <= 3 ns | 0.40 to 1.41 ns | all five | extracted array, `signoff run signoff/array.toml` in the same CI run |
-
-The model, logic and flow rows come from the same CI run of commit 1584c6b. The model's corner
-table was fitted by `make model-bench` (build/model/CORNER) on the cell with its drawn storage-node
-wiring, and the CI run gave the same figures again. They are given in the table below.
-
-| row | limit | figure | corner | source |
-|---|---|---|---|---|
-| model_agreement | <= 15% | 3.8, 11.8, 1.7, 14.5, 2.8% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
-| model_first_cycle_share (project) | <= 2 points | 0, 0.16, 0, 0.16, 0 points | same | model against 150 schematic-cell samples |
+| model_agreement | <= 15% | 4.2, 6.8, 0.9, 10.0, 2.0% | tt, ss_cold, ff_hot, sf_cold, fs_hot | model against the extracted macro's nominal write |
+| model_first_cycle_share (project) | <= 2 points | 0, 0.02, 0, 0.02, 0 points | same | model against 150 schematic-cell samples |
 | model_write_cycles (project) | 1 to 4 | 1, 2, 1, 2, 1 | same | model |
 | model_slow_write_cycles (project) | 1 to 2 | 2, 2 | ss_cold, sf_cold | model |
 | model_retry_write_cycles (project) | 1 to 2 | 2 | sf_cold | model |
+| model_drawn_strip, model_drawn_tile (project) | 1 | 1, 1 | all five | the model bench's netlist |
 | logic_bench | 0 failures | 0 in 59,734 checks | tt | controller RTL against the model, Icarus |
 | logic_reset | 0 unknowns | 0 in 2,225 checks | tt | controller RTL, Icarus |
 | flow_routed | 0 violations | 0 | kit's corners | routed controller |
-| flow_slack_slow, flow_slack_fast | >= 0 ns | 0.452 ns (hold), 0.187 ns (hold) | kit's slow and fast Liberty | routed controller, 5% derate |
-| flow_window_fast_early, flow_window_fast_late (project) | 0.1 to 0.8 ns | 0.303 to 0.346 ns | kit's fast Liberty | routed controller |
-| flow_window_slow_late (project) | <= 2.4 ns | 0.822 ns | kit's slow Liberty | routed controller |
+| flow_slack_slow, flow_slack_fast | >= 0 ns | 0.325 ns (hold), 0.136 ns (hold) | kit's slow and fast Liberty | routed controller, 5% derate |
+| flow_window_fast_early, flow_window_fast_late (project) | 0.1 to 0.8 ns | 0.317 to 0.359 ns | kit's fast Liberty | routed controller |
+| flow_window_slow_late (project) | <= 1.8 ns | 0.851 ns | kit's slow Liberty | routed controller |
 
+The model_agreement figures were 3.8, 11.8, 1.7, 14.5 and 2.8% in the CI run of 1584c6b (section 9).
 The kit's Liberty corners are 1.08 V at 125 C and 1.32 V at -40 C, above the macro's supply of 0.86
 to 0.95 V, so the flow rows give the controller's timing at the kit's corners only. At the macro's
 own corners the window is shown by smoke runs with the controller's edges placed at each bound, on
-the extracted array outside CI (`make crossings`), as given in section 4 and in the run history (`doc/run_history.md`).
-
-In the write_mc samples at ss_cold, the first-cycle write time ran from 1.35 to 4.11 ns and t_short
-from 4.17 to 5.09 ns. The macro has no feedback amplifier and no self-biased block, so no stability
+the extracted macro outside CI (`make crossings`), as given in section 4 and in the run history
+(`doc/run_history.md`). The macro has no feedback amplifier and no self-biased block, so no stability
 or start-up row applies.
 
 ## 4. Pins and operation
@@ -561,7 +574,13 @@ Of what is built, these were not done:
   tight truncation control of the smoke and power decks stopped at sf_cold as RE fell, with steps of
   16 to 54 ps, and that stop was not explained further. The smoke and power decks keep that control,
   run at tt only, and have not stopped there.
-@@MODEL_AGREEMENT@@
+- The model's agreement with the extracted macro's nominal first-cycle write time now reads 4.2,
+  6.8, 0.9, 10.0 and 2.0% at tt, ss_cold, ff_hot, sf_cold and fs_hot (sign-off run of dcb2eeb),
+  against 3.8, 11.8, 1.7, 14.5 and 2.8% in the CI run of 1584c6b. The samples' drawn loads now keep
+  their nominal value at every corner as the extracted wiring does (design review, DR-27), but the
+  same change of commit also drew the column strip and moved WEN later, so the share of each was
+  not separated by a run. The extraction's wiring itself stays nominal at the slow corners, an open
+  item of the tool whose stand-in is `make heavy-wiring`.
 - The pattern runs about 7.5 cycles past the end of its program at 50 MHz (at sf_cold the program
   finished at 1,810 ns of 1,960 ns), a margin for writes that take more cycles than the forced
   retry; it was kept.
