@@ -69,12 +69,12 @@ make test
 `signoff` is the sign-off tool this project needs and does not contain. Its last line is the verdict,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 list of open items, `signoff/pending`, which CI prints on every run. Every part of the specification
-is built. In the CI script's run of commit 42a3ae9 the array and the bank ended SIGNOFF PASS, and the
-macro's run had not ended when this was written. The list holds two rows of the project's own, the CI
-script's CPU and the bank's share of it, which are over their aims (section 6). Under the
-planted model fault the model's largest write-cycle count was 5 at sf_cold in that run (row
-model_retry_write_cycles), under the planted driver fault the smoke bench read 1 error, and the
-planted logic fault gave 294 failures of the logic bench.
+is built. In the CI script's run on a clean clone of commit 34a9b3e (`env HOME= CI=true bash
+.ci/run`, 8 cores, 74 minutes in all), the macro, the bank, the array and the column strip each ended
+SIGNOFF PASS, with every planted fault caught: the model's timer fault, the smoke bench's driver
+fault, the logic fault, the bank's select fault, the array's missing via and the strip's swapped
+select taps. The list holds three rows of the project's own, none of them a row of the
+specification (section 9).
 
 The model's corner table, its write-cycle histograms and the datasheet are generated and committed.
 They are rebuilt as follows: the model bench at every corner into build/model (about 8 core-minutes
@@ -285,11 +285,15 @@ VDD and VWWL_LOW sources. The window follows the deck's period parameter (`.cspa
 mixed stored pattern at ff_hot. The rows are the project's own, in `signoff/sram1k.toml`. The bank's
 results are given in the table below. The figures come from `signoff sim` of the bank at tt and from
 `make bank-corners bank-ff-cold` at the other corners and at ff, 0.95 V and 0 C, one run a corner on
-the extracted arrays. The CI script's run of commit 42a3ae9 gave the same figures at tt (errors, write
-cycles, retry, levels and 76.68 uW), with SIGNOFF PASS on the bank's configuration. With the window
-derived from the period, the bank at tt gave 76.74 uW and the same other figures (`signoff sim` on the
-work tree of commit 2437288, 1,797 s of analysis). The written-out window had ended one point, 10 ps,
-after the CLK rise (Design failures, entry 37).
+the extracted arrays with the schematic columns, before the column strip was drawn. With the window
+derived from the period, the bank at tt then gave 76.74 uW and the same other figures (`signoff sim` on
+the work tree of commit 2437288, 1,797 s of analysis). The written-out window had ended one point,
+10 ps, after the CLK rise (Design failures, entry 41). With the column strip extracted, the CI
+script's run of commit 34a9b3e gave at tt 0 errors, 2 write cycles, the retry, 0 mid-level samples and
+88.58 uW of bank power (62.58 uW in the active macro and 8.6 to 8.8 uW in each idle one), with
+SIGNOFF PASS on the bank's configuration. The other corners were not run again with the strip; the
+rise at tt suggests that the bank's power at ff_hot, 95.5 uW before, now lies near or above 100 uW,
+where no row holds it.
 
 | corner | errors (reads) | most write cycles | forced retry, pulse | mid-level samples | select conflicts | bank power | CLK to DOUT, DONE | earliest output change |
 |---|---:|---:|---|---:|---:|---:|---|---:|
@@ -341,8 +345,9 @@ RD and WR of the idle macros checked every cycle. The planted fault `bank_select
 DOUT and DONE from the macro of the incoming address instead of the registered one, and the bench
 catches it. The bank's write-cycle histograms (`make bank-histograms`, `doc/bank_write_cycles.csv`,
 model) come from 10,000 random writes and a March C- over the 256 words (1,024 bits) at each corner.
-Every write took one write cycle at tt, ff_hot and fs_hot. At ss_cold and sf_cold, 395 of the 10,000
-random writes and 80 of the 1,280 March writes took two, and none took more.
+Every write took one write cycle at tt, ff_hot and fs_hot. At ss_cold and sf_cold, 452 of the 10,000
+random writes and 90 of the 1,280 March writes took two, and none took more (corner table of the
+sign-off run of dcb2eeb; 395 and 80 with the table of the CI run of 1584c6b).
 
 ## 6. Layout and simulation cost
 
@@ -371,42 +376,42 @@ taps and fails the strip's LVS while every tile alone still matches. Its extract
 wiring on WDRV, 27.9 fF on RE and 12.4 fF on PRE_B along the strip, and 1.6, 3.9 and 3.0 fF on RBL,
 WBL and WBLB inside a tile.
 
-The CI script's run on a clean clone of commit 42a3ae9, with the macro's, the array's and the bank's
-sign-off side by side on this machine's 8 cores, had not finished when this was written (it was running the macro's planted faults after about 73
-minutes), so its totals are not given here. In it, the bank bench took 2,332 s of analysis and
-bank_leakage 212 s, 42.4 core-minutes against the bank's aim of 30 (on `signoff/pending`); the bank's
-Icarus bench and its planted fault took 15 s. The bank's rows run beside the macro's, so the bank adds
-about its own 40 minutes of one core to the wall time of a machine with cores to spare, and about 21
-minutes on two cores. The figures below are those of the CI script's earlier run.
+The CI script's run on a clean clone of commit 34a9b3e, with the macro's, the bank's, the array's and
+the strip's sign-off side by side on this machine's 8 cores, took 74 minutes in all. Its `make all`
+took 4,434 s of wall time and 498.7 core-minutes of CPU, against an aim of 300 (the aim is on
+`signoff/pending`). The macro's rows took 3,686 s and its planted faults 723 s, the bank's rows
+2,470 s beside them. The array's DRC, LVS and extraction took 36, 6 and 6 s, and the column tile's
+and strip's together 28, 4 and 4 s. The script prints each ngspice deck's cost from ngspice's own
+accounting, as given in the table below, with the earlier CI run of commit 1584c6b, made before the
+strip was drawn and with the macro's sign-off alone on the machine, beside it.
 
-The CI script's run on a clean clone of commit 1584c6b, alone on this machine's 8 cores, took
-2,945 s of wall time in all. Its `make all` took 2,922 s of wall time and 334.4 core-minutes of CPU,
-against an aim of 300 (the aim is on `signoff/pending`): the rows took 2,449 s and the planted faults
-442 s. The script prints each ngspice deck's cost from ngspice's own accounting, as given in the table
-below.
+| configuration | bench | runs | time points | analysis CPU, core-minutes | longest run, s | 1584c6b, core-minutes |
+|---|---|---:|---:|---:|---:|---:|
+| sram256 | pattern | 6 | 136,724 | 274.5 | 2,846 | 179.1 |
+| sram256 | halfselect_mc | 200 | 231,624 | 58.9 | 25 | 53.1 |
+| sram256 | write_mc | 200 | 507,664 | 23.7 | 10 | 17.8 |
+| sram256 | smoke | 1 | 5,440 | 12.6 | 753 | 6.9 |
+| sram256 | power | 1 | 7,255 | 10.5 | 629 | 10.0 |
+| sram256 | leakage (ff_hot and tt) | 2 | 805 | 3.3 | 100 | 1.7 |
+| sram256 | read | 1 | 772 | 2.0 | 119 | 1.8 |
+| sram1k | bank | 1 | 4,558 | 39.6 | 2,375 | not run |
+| sram1k | bank_leakage | 1 | 404 | 4.0 | 241 | not run |
+| columns | columns | 5 | 2,781 | 3.6 | 46 | not built |
+| columns | column | 5 | 2,930 | 0.7 | 9 | not built |
 
-| bench | runs | time points | analysis CPU, core-minutes | longest run, s |
-|---|---:|---:|---:|---:|
-| pattern | 6 | 137,250 | 179.1 | 1,836 |
-| halfselect_mc | 200 | 230,837 | 53.1 | 20 |
-| write_mc | 200 | 508,389 | 17.8 | 6 |
-| power | 1 | 7,361 | 10.0 | 600 |
-| smoke | 1 | 5,452 | 6.9 | 415 |
-| read | 1 | 773 | 1.8 | 110 |
-| leakage | 1 | 404 | 1.7 | 104 |
-| all | 410 | 890,466 | 270.5 | |
-
-The model bench is a command and prints its own CPU: 377 to 439 s of samples and 63 to 79 s of
-macro write a corner, 39.3 core-minutes over the five corners. The planted faults rerun one row
-each: the model bench at sf_cold (7.2 core-minutes), the smoke bench at tt (426 s of analysis) and
-the logic bench (2 s). The flow and the logic bench take about a minute each.
+The model bench is a command and prints its own CPU: 648 to 761 s of samples and 64 to 116 s of
+macro write a corner, 67.8 core-minutes over the five corners (39.3 in the run of 1584c6b), since each
+sample now holds the whole column tile. The pattern runs took the same number of points as before and
+1.5 times the CPU. Part of that is the extracted strip, and part the bank's and the array's runs on
+the same cores, which the earlier run did not have; the two shares were not separated by a run. The
+planted faults rerun one row each: the model bench at sf_cold, the smoke bench at tt and the logic
+bench. The flow and the logic bench take about a minute each.
 
 The script also places the rows' runs, each with the wall time it took here, on fewer cores in the
-order in which they started. That estimate of the rows' wall time is 160 minutes on two cores, 80 on
-four and 41 on eight (40.8 measured), to which the faults add about 8 minutes on two cores. Each run
-took its time here on a machine whose eight cores were all busy; on two cores, with less memory
-traffic, the runs would be shorter, by how much was not measured. On two cores the sign-off would
-therefore not fit CI's 120 minutes, and on four it would, with about half an hour to spare.
+order in which they started. That estimate of the macro's rows is 239 minutes on two cores, 120 on
+four and 61 on eight, and the bank's 42, 41 and 41. Each run took its time here on a machine whose
+eight cores were all busy; on two cores the runs would be shorter, by how much was not measured. On
+two cores the sign-off would not fit CI's 120 minutes, and on four it would not either.
 
 ## 7. Model and controller flow
 
@@ -423,25 +428,30 @@ one-hot, or an unknown input gives unknown outputs.
 The corner table `model/sram256_corners.svh` is generated from the model bench's logs. The model
 bench (`benches/model/model_bench.py`) runs at each corner through the sign-off netlist. It runs 150
 fixed-seed samples of the schematic cell with its drawn storage-node wiring (`cells/bitcell_wired.spice`),
-its real driver, column and timer and the extracted line loads. A sample is one transient from one
+its real driver and timer, the extracted column tile and the extracted line loads. A sample is one transient from one
 operating point that writes the cell four times, one clock period apart: a short pulse to 1, a VDD
 pulse to 0, a VDD pulse to 1 and a short pulse to 0. A sample that misses the short pulse to 1 has
 its next phase run again alone (`benches/model/write_form.sp`). The clock period that
 separates the phases is read from the VCLK pulse of `benches/model/write_sample.sp`, and the bench
 stops if `write_form.sp` clocks at another period or the sample's transient ends before its last phase.
 The bench fits the table from the four write times of each sample. It then builds the whole macro from the sign-off netlist and the top's wiring alone and writes
-one nominal cell, so the drawn array's extraction is simulated, and it prints which array it was
-(kind, device and wiring-capacitor counts, a hash of its text). At tt, the layout key gave array
-hash 40cd654a6fc9 with 7,628 wiring capacitors and a write time of 0.487 ns, and `--schematic` gave
-d2251816a3c9 with none and 0.315 ns. Last, it runs the model with the new fit and prints
-first_cycle_error_pct, the model's first-cycle share against the samples', and the model's largest
-write-cycle count. In the CI run of commit 1584c6b a bench cost 7.5 to 8.5 core-minutes a corner,
-85% of it in the samples.
+one nominal cell, so the drawn array's and strip's extractions are simulated, and it prints which
+array, strip and tile it took (kind, device and wiring-capacitor counts, a hash of its text). In the
+sign-off run of dcb2eeb at tt these were the layouts: the array with hash 40cd654a6fc9 and 7,628
+wiring capacitors, the strip with 3f58082cd1dc, 560 devices and 2,140 capacitors, and the tile with
+325afdb9810e, 35 devices and 128 capacitors, with a write time of 0.486 ns. The rows
+model_drawn_strip and model_drawn_tile fail when the strip or the tile was simulated as a schematic.
+Last, it runs the model with the new fit and prints first_cycle_error_pct, the model's first-cycle
+share against the samples', and the model's largest write-cycle count. In that run a bench cost 14
+to 15 core-minutes a corner, 745 to 807 s of it in the samples, against 7.5 to 8.5 core-minutes in
+the CI run of 1584c6b: each sample now also holds the tile's read column, and the run shared the
+machine with the bank's bench.
 
 The write-cycle histograms (`make histograms`, `doc/write_cycles.csv`, model) come from 10,000 random
 writes and a March C- over the 64 words at each corner. Every write took one write cycle at tt,
-ff_hot and fs_hot. At ss_cold and sf_cold, 273 of the 10,000 random writes and 14 of the 320 march
-writes took two. These two corners give the same histogram, because their cells are drawn from the
+ff_hot and fs_hot. At ss_cold and sf_cold, 474 of the 10,000 random writes and 22 of the 320 march
+writes took two (corner table of the sign-off run of dcb2eeb; 273 and 14 with the table of the CI
+run of 1584c6b). These two corners give the same histogram, because their cells are drawn from the
 same seed and their miss counts pick the same cells.
 
 The controller's testbench (`benches/logic`, Icarus) drives `sram_ctrl` against the model at tt with
@@ -516,7 +526,7 @@ and 101 s of CPU.
 |---|---|
 | cells/ | one SPICE subcircuit a block, the sizes' reasons beside the devices |
 | sizing/ | numpy scripts that build the sizing and line-load tables, and the tables (generated) |
-| layout/ | the array's gdstk script and its picture's generator |
+| layout/ | the gdstk scripts of the array and of the column tile and strip, and their pictures' generators |
 | crossings/ | configuration of the wire-cap against transistor crossings |
 | rtl/ | the controller sram_ctrl |
 | model/ | the real-number model, its scalar-pin wrapper, its corner table (generated) and their generators |
@@ -553,6 +563,7 @@ Of what is built, these were not done:
   sources.
 - The bank bench judges its rows at tt in CI. Its runs at the other four corners and at ff, 0.95 V,
   0 C are outside CI, and their power was measured again from their saved waveforms (section 5).
+  Those runs predate the column strip and were not made again with it.
 - The bank's program runs five writes and five reads in 20 periods. A March test over the bank was
   run on the bank model only.
 - Starting from the initial conditions instead of an operating point ended the leakage bench's
