@@ -47,12 +47,12 @@ STYLE = [
 ]
 
 
-def draw(axes, cell, title, legend):
+def draw(axes, cell, title, legend, edges=0.3):
     polygons = cell.get_polygons(depth=None)
     for layer, name, colour, alpha in STYLE:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour,
-                                           linewidths=0.3, alpha=alpha, label=name))
+                                           linewidths=edges, alpha=alpha, label=name))
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 0.2, x1 + 0.2)
     axes.set_ylim(y0 - 0.2, y1 + 0.2)

@@ -26,7 +26,6 @@ import matplotlib                                    # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt                      # noqa: E402
-from matplotlib.collections import PolyCollection    # noqa: E402
 from PIL import Image, PngImagePlugin                # noqa: E402
 
 
@@ -39,41 +38,10 @@ def load(name, module):
 
 array = load("array.py", "array_layout")
 columns = load("columns.py", "columns_layout")
+# layer colours and drawing of the array's own picture
+plot_array = load("plot_array.py", "plot_array")
 
 STRIP_TOP = -1.60
-
-# ------------------------------------------------------------------------------
-# Layer colours, bottom to top
-# ------------------------------------------------------------------------------
-
-STYLE = [
-    (columns.NWELL,   "NWell",    "#c8c8c8", 0.35),
-    (columns.PSD,     "pSD",      "#f0d080", 0.25),
-    (columns.ACTIV,   "Activ",    "#3c9c3c", 0.70),
-    (columns.GATPOLY, "GatPoly",  "#d03030", 0.70),
-    (columns.CONT,    "Cont",     "#000000", 0.90),
-    (columns.METAL1,  "Metal1",   "#3060d0", 0.40),
-    (columns.VIA1,    "Via1",     "#202080", 0.90),
-    (columns.METAL2,  "Metal2",   "#c040c0", 0.35),
-    (columns.VIA2,    "Via2",     "#602060", 0.90),
-    (columns.METAL3,  "Metal3",   "#e08020", 0.30),
-]
-
-
-def draw(axes, polygons, bounds, title, legend, edges=0.3):
-    for layer, name, colour, alpha in STYLE:
-        shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors=colour,
-                                           linewidths=edges, alpha=alpha, label=name))
-    (x0, y0), (x1, y1) = bounds
-    axes.set_xlim(x0 - 0.2, x1 + 0.2)
-    axes.set_ylim(y0 - 0.2, y1 + 0.2)
-    axes.set_aspect("equal")
-    axes.set_title(title, fontsize=9)
-    axes.set_xlabel("um", fontsize=8)
-    axes.tick_params(labelsize=7)
-    if legend:
-        axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
 
 
 def save(figure, path):
@@ -101,8 +69,7 @@ def main():
     tile = strip["column"]
     (x0, y0), (x1, y1) = tile.bounding_box()
     figure, axes = plt.subplots(figsize=(4.2, 9.0))
-    draw(axes, tile.get_polygons(depth=None), tile.bounding_box(),
-         f"column tile, {x1 - x0:.2f} x {y1 - y0:.2f} um", legend=True)
+    plot_array.draw(axes, tile, f"column tile, {x1 - x0:.2f} x {y1 - y0:.2f} um", legend=True)
     figure.tight_layout()
     save(figure, folder / "column_layout.png")
 
@@ -112,9 +79,8 @@ def main():
     core.add(gdstk.Reference(strip["columns"], (0, STRIP_TOP)))
     (x0, y0), (x1, y1) = core.bounding_box()
     figure, axes = plt.subplots(figsize=(7.5, 7.0))
-    draw(axes, core.get_polygons(depth=None), core.bounding_box(),
-         f"core, array and column strip, {x1 - x0:.2f} x {y1 - y0:.2f} um"
-         f" = {(x1 - x0) * (y1 - y0):.0f} um2", legend=True, edges=0.1)
+    plot_array.draw(axes, core, f"core, array and column strip, {x1 - x0:.2f} x {y1 - y0:.2f} um"
+                                f" = {(x1 - x0) * (y1 - y0):.0f} um2", legend=True, edges=0.1)
     figure.tight_layout()
     save(figure, folder / "core_layout.png")
 
