@@ -834,3 +834,18 @@ the CLK rise of 19.5 periods, so the average ran on to the next point,
 10 ps later (the log shows ``to= 3.900100e-07``). The derived window ends
 on that point (``to= 3.900000e-07``), which is the window that the deck's
 note gives. The 76.68 uW of earlier runs was measured with the late end.
+
+
+42. Output margin before CLK fall lost to the drawn strip
+---------------------------------------------------------
+
+With the column strip extracted, the smoke bench at ss_cold (nominal runs of
+``make heavy-wiring`` on the tree of 6e917b4) read CLK to DOUT 8.67 ns and
+CLK to DONE 8.82 ns, so the outputs settle 1.33 and 1.18 ns before the CLK
+fall that latches them, against the 2 ns margin of the cycle budget. With the
+schematic columns they had settled 2.1 and 1.9 ns before it (smoke_ss_cold,
+commit 06d638a). RE rose 4.13 ns after CLK against 3.98 ns then, the read
+bench's access grew from 1.47 to 1.69 ns, and the rest came on the way from
+RDATA to the word check's latches, through the wiring that the strip's
+extraction now holds. The read path was not resized, so the shortfall
+stays an open item in ``signoff/pending``.
