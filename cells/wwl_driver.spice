@@ -17,7 +17,9 @@ XLS   SELB SELL VDD VSS inv
 * rail choice
 * HI must be stable while WEN is high, or PHB and PLB can be low together
 * and short VDD to VWWL_LOW. HI follows FIRST, which changes only in the
-* input window after CLK rise, while WEN is low.
+* input window after CLK rise, while WEN is low. After a VDD pulse WEN is
+* still high then, so this holds only because FIRST keeps its value through
+* the next cycle (datasheet, section 3).
 XGD   SELL WEN     GB  VDD VSS nand2
 XGH   SELL WEN HI  PHB VDD VSS nand3
 XGL   SELL WEN HIB PLB VDD VSS nand3

@@ -196,7 +196,9 @@ CLK rise. RE opens the read path a fixed delay after CLK, so a later ROW would r
 write its data back into the half-selected cells. DOUT and DONE are latched at CLK fall and keep the
 last cycle's values until RE rises, which sets the output hold. The pairs and the output hold are kept
 in `flow/macro_window.toml`, which the controller's flow and the datasheet both read, and are given
-in the table below.
+in the table below. The hold does not apply after a cycle with a WWL pulse at VDD (WR high, DONE
+low): that pulse ends only after the next CLK rise, so ROW, WSEL, DIN and FIRST must keep their values
+through the next cycle, as the write sequence does (datasheet, section 3).
 
 | corner | setup | hold | output hold | from |
 |---|---:|---:|---:|---|
